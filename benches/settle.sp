@@ -1,0 +1,29 @@
+settle: settling of a 40 fC read at the amplifier outputs
+.include spice/column.sp
+.include benches/fixtures/line.sp
+.include benches/fixtures/phases.sp
+.include benches/fixtures/ibias.sp
+.include benches/fixtures/load.sp
+.include benches/fixtures/harness.sp
+
+VDD vdd 0 {vdd}
+XH PD_S PD_D LINE_S LINE_D SIG_S SIG_D RST_S RST_D ROW_S
++ 0 0 0 0 vdd 0 0 vdd 0 vdd vdd 0 harness
+
+* one dark row, then 40 fC transferred at 12.5 us
+IPH PD_S 0 PWL(0 0 10.8u 0 10.802u 40n 11.8u 40n 11.802u 0)
+
+.control
+set num_threads=1
+save v(xh.xcol.out_s) v(xh.xcol.out_d)
+tran 2n 19.6u
+
+* The window runs to 19.5 us, long after PH_SHS opens, so a late kick or a slow tail shows.
+let vdiff = v(xh.xcol.out_s) - v(xh.xcol.out_d)
+meas tran vfinal find vdiff at=19.5u
+let err = abs(vdiff - vfinal)
+meas tran tlast when err=1e-3 cross=last
+let time_us = (tlast - 12.5e-6) * 1e6
+echo "time_us = $&time_us"
+.endc
+.end

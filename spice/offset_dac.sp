@@ -1,0 +1,34 @@
+* offset_dac: two-stage capacitive bridge per side, plates step VDD to VSS at PH_INJ
+.subckt offset_dac IN_S IN_D PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 RSTB VDD VSS
+
+* side S, binary plates on the first bridge node
+XB0S n1s PS0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
+XB1S n1s PS1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; 2 units
+XB2S n1s PS2 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4 units
+XB3S n1s PS3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8 ; 8 units
+XB4S n1s PS4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16 ; 16 units
+
+* side S, second node and coupling into the input
+* 31.9 units on the first node and 7 on the second give 0.081 fC per code at 1.80 V.
+XC1S n1s n2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
+XG2S n2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5 units
+XC2S n2s IN_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
+
+* side D, same array
+XB0D n1d PD0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XB1D n1d PD1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
+XB2D n1d PD2 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
+XB3D n1d PD3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
+XB4D n1d PD4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16
+XC1D n1d n2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XG2D n2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5
+XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+* bridge reset to VDD
+* At OFS = 31 the first node falls by 1.75 V. Started at VDD it ends near 0.05 V; started at VCM
+* it would clamp on a junction below VSS and lose the top codes.
+XRN1S n1s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, full VDD gate drive
+XRN2S n2s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XRN1D n1d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XRN2D n2d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+.ends offset_dac

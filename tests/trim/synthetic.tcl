@@ -1,0 +1,71 @@
+# Synthetic column for the trim tests: a known offset, DAC step and gain, and 1% of Cf a gain code.
+
+namespace eval ::synthetic {
+    variable requests {}
+}
+
+proc ::synthetic::column {offset_mv step_mv gain_pct vdd} {
+    dict create offset_mv $offset_mv step_mv $step_mv gain_pct $gain_pct vdd $vdd
+}
+
+# Every charge lands on Cf, so the gain code scales the offset and the DAC too
+proc ::synthetic::vout_mv {column ofs gain test} {
+    dict with column {
+        set charge_mv [expr {$offset_mv + (2 * $ofs - 31) * $step_mv / 2.0
+            + $test * 500.0 * $vdd * (1.0 + $gain_pct / 100.0)}]
+    }
+    expr {$charge_mv / (1.0 + 0.01 * ($gain - 4))}
+}
+
+proc ::synthetic::reader {column requests} {
+    set readings {}
+    foreach request $requests {
+        lappend ::synthetic::requests $request
+        lappend readings [list [vout_mv $column [dict get $request ofs] [dict get $request gain] \
+            [dict get $request test]] [dict get $column vdd]]
+    }
+    return $readings
+}
+
+# The same column with one read replaced by a bad reading ("" for none)
+proc ::synthetic::faulty {column name bad requests} {
+    set readings [reader $column $requests]
+    set index [lsearch -exact [lmap request $requests {dict get $request name}] $name]
+    if {$index >= 0} {
+        lset readings $index $bad
+    }
+    return $readings
+}
+
+# The same column, one reading short of each batch
+proc ::synthetic::short {column requests} {
+    lrange [reader $column $requests] 0 end-1
+}
+
+proc ::synthetic::run {column} {
+    set ::synthetic::requests {}
+    ::trim::run [list ::synthetic::reader $column]
+}
+
+proc ::synthetic::load_cases {path} {
+    set handle [open $path r]
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    close $handle
+    return $rows
+}
+
+# Four decimals, with no negative zero
+proc ::synthetic::fixed {value} {
+    set rounded [expr {round($value * 1e4) / 1e4}]
+    if {$rounded == 0} {
+        set rounded 0.0
+    }
+    format %.4f $rounded
+}
