@@ -120,7 +120,7 @@ proc ::dsnoise::device_label {vector} {
     set name [regsub {^onoise[._]} $vector ""]
     set name [regsub {^m\.} $name ""]
     set name [regsub {\.m?sky130_fd_pr__.*$} $name ""]
-    set name [regsub {^xh\.xcol\.} $name ""]
+    set name [regsub {^(xh\.)?xcol\.} $name ""]
     regsub -all {[^A-Za-z0-9]+} $name "_" name
     return [string trim $name "_"]
 }

@@ -20,7 +20,7 @@ IPH PD_S 0 PWL(0 0 30.8u 0 30.802u 40n 31.8u 40n 31.802u 0 50.8u 0 50.802u 20n 5
 
 .control
 set num_threads=1
-save v(SIG_S) v(SIG_D) v(RST_S) v(RST_D) v(LINE_S) v(PD_S) v(ROW_S) i(VDDC)
+save v(SIG_S) v(SIG_D) v(RST_S) v(RST_D) v(LINE_S) v(PD_S) v(vddc) i(VDDC)
 tran 5n 60u
 
 let vout = (v(SIG_S) - v(SIG_D)) - (v(RST_S) - v(RST_D))
@@ -31,9 +31,9 @@ meas tran r4 find vout at=39u
 meas tran r5 find vout at=49u
 meas tran r6 find vout at=59u
 
-* pixel lag of the 40 fC row when ROW falls
+* pixel lag of the 40 fC row, taken as ROW starts to fall and before its feedthrough
 let pixlag = v(LINE_S) - v(PD_S)
-meas tran lagv find pixlag when v(ROW_S)=0.5 fall=4
+meas tran lagv find pixlag at=33.499u
 
 * supply power over the third row
 let psup = -v(vddc) * i(VDDC)

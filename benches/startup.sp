@@ -11,6 +11,9 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 XH PD_S PD_D LINE_S LINE_D SIG_S SIG_D RST_S RST_D ROW_S
 + 0 0 0 0 vdd 0 0 vdd 0 vdd vdd 0 harness
 
+* The line fixture starts its photodiodes at VDD/2, which uic would keep; here they start empty.
+.ic v(PD_S)=0 v(PD_D)=0 v(xh.xls.dark)=0 v(xh.xld.dark)=0
+
 .control
 set num_threads=1
 save v(SIG_S) v(SIG_D) v(RST_S) v(RST_D)

@@ -1,5 +1,5 @@
 * cds: reset and signal hold capacitors with their switches
-.subckt cds OUT_S OUT_D SIG_S SIG_D RST_S RST_D SHR SHRB SHS SHSB VDD VSS
+.subckt cds OUT_S OUT_D SIG_S SIG_D RST_S RST_D SHR SHRB SHS SHSB VPRE_S VPRE_D VDD VSS
 
 * hold capacitors
 XCRS RST_S VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, kT/C of 64 uV
@@ -19,4 +19,14 @@ XNSS OUT_S SHS SIG_S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XPSS OUT_S SHSB SIG_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
 XNSD OUT_D SHS SIG_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
 XPSD OUT_D SHSB SIG_D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
+
+* signal pair pre-charge
+* While the reset pair tracks, the signal caps are brought to the pre-charge levels, which the
+* outputs also start from. At PH_SHS's rise they then dump no more than a few tens of mV onto
+* the outputs, the same every row. Without it the previous row's signal (up to 0.5 V a side)
+* kicks the outputs while the pixel is still connected, and the pixel keeps 0.2% of it.
+XNQS VPRE_S SHR SIG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 pF in 1.8 us needs little
+XPQS VPRE_S SHRB SIG_S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XNQD VPRE_D SHR SIG_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XPQD VPRE_D SHRB SIG_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 .ends cds
