@@ -44,15 +44,15 @@ XK1D t1d G1 u1d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 
 * cross-coupled network
-* Four feedback units plus the code-4 trim make 41.8 fF, and the finite loop gain takes about 1%
-* more. A fixed 2.0 fF T-network (unit, 3-unit tap, unit) from each input to the other side's
-* feedback plate acts as negative feedback capacitance, so code 4 lands on 25 mV/fC and the trim
+* Four feedback units plus the code-4 trim make 41.8 fF. A fixed 1.67 fF T-network (unit, 4-unit
+* tap, unit) from each input to the other side's feedback plate acts as negative feedback
+* capacitance and takes it back to 40.2 fF, so code 4 lands within 0.2% of 25 mV/fC and the trim
 * reaches both ways.
 XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=3 mult=3 ; 3-unit tap, tuned on the read bench
+XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap, tuned on the trim bench
 XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=3 mult=3
+XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
 XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * tap reset and hold-down

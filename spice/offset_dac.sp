@@ -27,8 +27,11 @@ XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 * bridge reset to VDD
 * At OFS = 31 the first node falls by 1.75 V. Started at VDD it ends near 0.05 V; started at VCM
 * it would clamp on a junction below VSS and lose the top codes.
-XRN1S n1s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, full VDD gate drive
-XRN2S n2s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XRN1D n1d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-XRN2D n2d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+* The nodes then float for 3 us with up to 1.84 V across the off switch. At ff_hot a 0.15 um
+* device leaks enough in that time to take a quarter of the end codes' charge, so the switches
+* are 1 um long.
+XRN1S n1s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage, resets 320 fF in 10 ns
+XRN2S n2s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
+XRN1D n1d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
+XRN2D n2d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
 .ends offset_dac

@@ -233,11 +233,15 @@ proc ::trim::simulator::simulate {condition rows} {
 }
 
 # Reader for ::trim::run
+# Each run begins with a dark row at the first read's codes that is not read, because the
+# first row after the operating point starts with the CMFB control off its level.
 proc ::trim::simulator::reader {condition journal requests} {
     set rows [lmap request $requests {
         list [dict get $request ofs] [dict get $request gain] [dict get $request test]
     }]
-    set readings [simulate $condition $rows]
+    set first [lindex $rows 0]
+    set warm [list [lindex $first 0] [lindex $first 1] 0]
+    set readings [lrange [simulate $condition [linsert $rows 0 $warm]] 1 end]
     foreach request $requests reading $readings {
         log_line $journal [format "%-18s OFS %2d GAIN %d TEST %d  %9.3f mV at %.4f V, %s C" \
             [dict get $request name] [dict get $request ofs] [dict get $request gain] \
