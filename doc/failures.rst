@@ -103,3 +103,31 @@ PH_SHS had opened, so the hold switch's kick at 3.0 us after transfer counted
 as a settling error (time_us 3.05). Fix: the bench keeps PH_SHS high through
 its window (a parameter of the phases fixture), so the outputs keep their
 load; time_us is then 1.91.
+
+Image lag from the transfer's settling
+--------------------------------------
+
+With the first OTA (20 uA, 79 dB) the line was still 0.85 mV from its final
+difference when ROW fell, 1 us after transfer, and the pixel kept that
+difference. The next read of the pixel carried 0.12% of the previous signal at
+tt and 0.20% at ff_hot (read bench lag_pct), and the trim bench's test reads
+0.3%. The same OTA let the parasitic bench's mismatch samples spread from -3.1
+to +5.2 mV at ss_cold. Fix: the OTA at its 30 uA budget (tail 25 uA, folding
+sources 15 uA a side), a 96/0.45 input pair, input cascodes that keep the
+input drains off the folding nodes, and L 4 sinks; A0 rose from 79 to 88 dB.
+lag_pct is now 0.016, 0.019 and 0.034 at tt, ss_cold and ff_hot, and the
+parasitic samples lie within +/- 0.16 mV at every corner.
+
+Noise over its limit at ff_hot
+------------------------------
+
+At ff_hot the MIM units are 18.5% low, so the charge gain is 30.6 mV/fC and
+every noise source reaches the output 22% larger; the pixel term alone is
+0.68 mV. The noise bench gives 1.72 mV there against 1.5 mV (1.34 mV at tt,
+1.07 mV at ss_cold). The input pair gives about 1.41 mV of it, most of it
+flicker that the 3.1 us double-sampling interval passes. The OTA retune above
+was the first attempt: larger and shorter input devices, more current and input
+cascodes kept the figure level (1.714 before, 1.719 after) while the lag fell,
+because each larger input device adds capacitance to the input and so noise
+gain. The row stays open; the next attempts are a larger input area at a
+lower noise gain, and a CMFB half with less flicker.

@@ -3,13 +3,13 @@
 
 * feedback, 4 units a side
 XCFS1 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 10 fF unit, ratios hold at the cap corners
-XCFS2 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFS3 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFS4 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFD1 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFD2 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFD3 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCFS2 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; same unit
+XCFS3 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; same unit
+XCFS4 IN_S FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; same unit
+XCFD1 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XCFD2 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XCFD3 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * gain trim T-networks, side S
 * A set bit joins the input half (unit and tap) to the unit on the feedback plate. A clear bit
@@ -18,27 +18,27 @@ XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 * stay off with a negative gate-source voltage.
 XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.42 fF step
 XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=22 mult=22 ; 22-unit tap
-XB0S u0s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XB0S u0s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.83 fF step
 XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; 10-unit tap
-XB1S u1s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XB1S u1s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.67 fF step
 XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap
-XB2S u2s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XB2S u2s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XK0S t0s G0 u0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1 kOhm against a 230 fF tap, gate at VDD
 XK1S t1s G1 u1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as bit 0
 XK2S t2s G2 u2s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as bit 0
 
 * gain trim T-networks, side D
-XA0D IN_D t0d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=22 mult=22
-XB0D u0d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XA1D IN_D t1d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10
-XB1D u1d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XA2D IN_D t2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
-XB2D u2d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XA0D IN_D t0d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=22 mult=22 ; matches side S
+XB0D u0d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XA1D IN_D t1d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; matches side S
+XB1D u1d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XA2D IN_D t2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
+XB2D u2d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XK0D t0d G0 u0d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK1D t1d G1 u1d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
@@ -48,12 +48,12 @@ XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * tap, unit) from each input to the other side's feedback plate acts as negative feedback
 * capacitance and takes it back to 40.2 fF, so code 4 lands within 0.2% of 25 mV/fC and the trim
 * reaches both ways.
-XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
 XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap, tuned on the trim bench
-XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
-XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
+XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
+XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * tap reset and hold-down
 XRT0S t0s RST VTAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, taps settle in ns
@@ -73,7 +73,7 @@ XHU2D u2d GB2 VTAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * test injection, Ctest_D idles
 XCTS1 IN_S TP_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 2 units, 20 fF x VDD per test read
-XCTS2 IN_S TP_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCTS2 IN_S TP_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; second unit
 XCTD1 IN_D TP_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; twin keeps both inputs equal
-XCTD2 IN_D TP_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCTD2 IN_D TP_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; second unit
 .ends cap_array

@@ -15,14 +15,14 @@ XG2S n2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5 units
 XC2S n2s IN_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
 
 * side D, same array
-XB0D n1d PD0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XB1D n1d PD1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
-XB2D n1d PD2 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
-XB3D n1d PD3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
-XB4D n1d PD4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16
-XC1D n1d n2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XG2D n2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5
-XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XB0D n1d PD0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XB1D n1d PD1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; matches side S
+XB2D n1d PD2 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
+XB3D n1d PD3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8 ; matches side S
+XB4D n1d PD4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16 ; matches side S
+XC1D n1d n2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XG2D n2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side S
+XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * bridge reset to VDD
 * At OFS = 31 the first node falls by 1.75 V. Started at VDD it ends near 0.05 V; started at VCM
