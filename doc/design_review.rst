@@ -26,7 +26,9 @@ Review of the plan
      - NMOS input pair, PMOS folding, VCM = VDD/2.
      - ``make headroom``: vds - vdsat of every OTA device with the outputs at
        VCM +/- 0.40 V; min_margin_mv 52.7 mV at ss_cold, 54.9 mV at ff_hot with
-       1.71 V.
+       1.71 V. Slow and cold with cap low has the ss_cold operating point, because
+       the OTA and its bias hold no capacitor at DC and the check already sets the
+       outputs at the cap-low swing.
    * - 2
      - Test and DAC plates stepping up inject charge of the wrong sign; the DAC
        moved VOUT by (31 - 2 OFS) x 2 mV.
