@@ -53,7 +53,7 @@ with cap high, ff_hot 1.89 V and 85 C with cap low.
 Reported before trim (trim bench): offset -0.0002 mV and gain +0.18% at tt. A read with
 TEST = 1 gives 903.5 mV at tt with every held level within 351 mV of VCM (dac bench);
 OFS 0, 15, 16 and 31 give -62.35, -2.03, +2.00 and +62.34 mV (dac bench, tt). One 10 us
-read takes 4.6 s on one core (`make benchmark`, tt). The whole sign-off took 244 s on 8
+read takes 4.6 s on one core (`make benchmark`, tt). The whole CI run (tests and sign-off) took 272 s on 8
 cores.
 
 ## Set-up
