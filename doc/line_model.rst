@@ -45,7 +45,7 @@ drawn from the line (positive when the line loses charge).
 ======================================================  ===========  =============  ==========================
 figure                                                  m = 127      127 instances  run
 ======================================================  ===========  =============  ==========================
-charge for a line step from VCM - 0.4 V to VCM + 0.4 V  66.463 fC    66.463 fC      line_m127_check.sp, ff_hot
+charge for a line step from VCM - 0.4 V to VCM + 0.4 V  66.458 fC    66.458 fC      line_m127_check.sp, ff_hot
 leakage, line at VCM - 0.4 V, rows at the line          136.69 pA    136.69 pA      line_m127_check.sp, ff_hot
 leakage, line at VCM - 0.4 V, rows at VSS               693.99 pA    693.99 pA      line_m127_check.sp, ff_hot
 leakage, line at VCM, rows at the line                  187.49 pA    187.49 pA      line_m127_check.sp, ff_hot
@@ -76,5 +76,6 @@ large figure with the rows at VSS is the channel current of devices at zero
 gate-source voltage. A normal read does not reach it, since the amplifier
 holds the line near VCM.
 
-The deck is not part of any configuration's rows. It runs with
-``signoff sim`` once it is listed as a bench.
+The deck is listed as the bench ``line_m127`` with no row, so sign-off does
+not run it. The table comes from ``signoff sim signoff/readout.toml line_m127
+--corner ff_hot`` with the project's simulator options.
