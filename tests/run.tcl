@@ -8,6 +8,11 @@ set ::test_dir [file dirname [file normalize [info script]]]
 set ::root [file dirname $::test_dir]
 set ::cases [file join $::root tests cases trim]
 
+# files that tests write go to a folder of their own, removed at the end
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tests-[pid]]
+file mkdir $scratch
+::tcltest::configure -tmpdir $scratch
+
 # listed misses: failing cases kept in, which do not fail the run
 set misses [dict create]
 set handle [open [file join $::test_dir misses.txt] r]
@@ -51,6 +56,7 @@ foreach name [dict keys $misses] {
         lappend unlisted $name
     }
 }
+file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 puts "$passed passed, $failed failed"
