@@ -123,11 +123,12 @@ Noise over its limit at ff_hot
 
 At ff_hot the MIM units are 18.5% low, so the charge gain is 30.6 mV/fC and
 every noise source reaches the output 22% larger; the pixel term alone is
-0.68 mV. The noise bench gives 1.72 mV there against 1.5 mV (1.34 mV at tt,
-1.07 mV at ss_cold). The input pair gives about 1.41 mV of it, most of it
+0.68 mV. The noise bench in the sign-off run gives 1.71 mV there against 1.5 mV
+(1.34 mV at tt, 1.06 mV at ss_cold). The input pair gives about 1.41 mV of it, most of it
 flicker that the 3.1 us double-sampling interval passes. The OTA retune above
 was the first attempt: larger and shorter input devices, more current and input
-cascodes kept the figure level (1.714 before, 1.719 after) while the lag fell,
+cascodes kept the figure level (1.714 before, 1.719 after, noise bench at
+ff_hot) while the lag fell,
 because each larger input device adds capacitance to the input and so noise
 gain. The row stays open; the next attempts are a larger input area at a
 lower noise gain, and a CMFB half with less flicker.
