@@ -1,5 +1,6 @@
 benchmark: one 10 us dark read through the whole column
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

@@ -1,5 +1,6 @@
 dac: offset DAC reads at OFS 0, 1, 15, 16, 30 and 31, and a test read
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

@@ -1,5 +1,6 @@
 inl: eight pixel charges from 0 to 40 fC against a best-fit line
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

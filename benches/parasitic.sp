@@ -1,5 +1,6 @@
 parasitic: 1 nA into the lines between the two samples of a dark read
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

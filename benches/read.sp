@@ -1,5 +1,6 @@
 read: dark, 20 fC and 40 fC pixel reads through the whole column
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp
@@ -33,7 +34,7 @@ meas tran r6 find vout at=59u
 
 * pixel lag of the 40 fC row, taken as ROW starts to fall and before its feedthrough
 let pixlag = v(LINE_S) - v(PD_S)
-meas tran lagv find pixlag at=33.499u
+meas tran lagv find pixlag at=35.599u
 
 * supply power over the third row
 let psup = -v(vddc) * i(VDDC)

@@ -1,5 +1,6 @@
 settle: settling of a 40 fC read at the amplifier outputs
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

@@ -1,4 +1,5 @@
 stability: differential and common-mode loop gain by double injection, reset and transfer states
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/ibias.sp
 .include benches/fixtures/load.sp
@@ -11,7 +12,7 @@ VAMP ph_amp 0 DC 0 PULSE(0 {vdd} 0.55u 2n 2n 9.398u 10u)
 VSHR ph_shr 0 DC 0 PULSE(0 {vdd} 0.6u 2n 2n 1.798u 10u)
 VSHS ph_shs 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 2.998u 10u)
 VINJ ph_inj 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 7.698u 10u)
-VROW row 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 0.998u 10u)
+VROW row 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 3.098u 10u)
 R1 ph_rst PH_RST 1k
 R2 ph_amp PH_AMP 1k
 R3 ph_shr PH_SHR 1k
@@ -37,15 +38,15 @@ RT TEST 0 1k
 * the column's blocks, wired as in column.sp except for the two breaks
 XDRV PH_RST PH_AMP PH_SHR PH_SHS PH_INJ TEST OFS0 OFS1 OFS2 OFS3 OFS4 GAIN0 GAIN1 GAIN2
 + RST RSTB AMP AMPB SHR SHRB SHS SHSB PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 TPS TPD
-+ G0 G1 G2 GB0 GB1 GB2 vdd 0 drivers
++ G0 G1 G2 GB0 GB1 GB2 BRIDGEB vdd 0 drivers
 XBIAS IBIAS VBP VBPC VBNC VBN VBT vdd 0 bias
 XREFS VCM VPRE_S VPRE_D vdd 0 refs
 XOTA YS YD OUT_S OUT_D VCG VBP VBPC VBNC VBN VBT vdd 0 ota
 XCMFB OUT_S OUT_D VC VCM VBN RST RSTB AMP AMPB vdd 0 cmfb
 XSW LINE_S LINE_D OUT_S OUT_D FB_S FB_D VPRE_S VPRE_D RST RSTB AMP AMPB vdd 0 switches
 XCAP LINE_S LINE_D FB_S FB_D TPS TPD G0 G1 G2 GB0 GB1 GB2 RST VPRE_S 0 cap_array
-XDAC LINE_S LINE_D PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 RSTB vdd 0 offset_dac
-XCDS OUT_S OUT_D SIG_S SIG_D RST_S RST_D SHR SHRB SHS SHSB VPRE_S VPRE_D vdd 0 cds
+XDAC LINE_S LINE_D PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 BRIDGEB vdd 0 offset_dac
+XCDS OUT_S OUT_D SIG_S SIG_D RST_S RST_D RST RSTB SHR SHRB SHS SHSB VPRE_S VPRE_D vdd 0 cds
 CWIS LINE_S 0 5f
 CWID LINE_D 0 5f
 CWOS OUT_S 0 20f

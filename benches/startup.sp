@@ -1,5 +1,6 @@
 startup: first read after a supply ramp against the tenth
 .include spice/column.sp
+.include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
 .include benches/fixtures/phases.sp
 .include benches/fixtures/ibias.sp

@@ -16,14 +16,14 @@ XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 * holds the feedback unit at VTAP, so it cannot float below VSS and open its switch. The taps
 * sit near VTAP (VPRE_S, about 0.55 V), where plain NMOS switches conduct at every corner and
 * stay off with a negative gate-source voltage.
-XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.42 fF step
-XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=22 mult=22 ; 22-unit tap
+XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.357 fF step, 0.89% of Cf
+XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=26 mult=26 ; 26-unit tap, 28 units on the node in all
 XB0S u0s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.83 fF step
-XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; 10-unit tap
+XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.714 fF step
+XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=12 mult=12 ; 12-unit tap, 14 in all
 XB1S u1s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.67 fF step
-XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap
+XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.43 fF step
+XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5-unit tap, 7 in all
 XB2S u2s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XK0S t0s G0 u0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1 kOhm against a 230 fF tap, gate at VDD
 XK1S t1s G1 u1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as bit 0
@@ -31,28 +31,28 @@ XK2S t2s G2 u2s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * gain trim T-networks, side D
 XA0D IN_D t0d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=22 mult=22 ; matches side S
+XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=26 mult=26 ; matches side S
 XB0D u0d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA1D IN_D t1d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; matches side S
+XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=12 mult=12 ; matches side S
 XB1D u1d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA2D IN_D t2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
+XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side S
 XB2D u2d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XK0D t0d G0 u0d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK1D t1d G1 u1d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 
 * cross-coupled network
-* Four feedback units plus the code-4 trim make 41.8 fF. A fixed 1.67 fF T-network (unit, 4-unit
-* tap, unit) from each input to the other side's feedback plate acts as negative feedback
-* capacitance and takes it back to 40.2 fF, so code 4 lands within 0.2% of 25 mV/fC and the trim
-* reaches both ways.
+* A fixed T-network (unit, 6-unit tap, unit, 1.25 fF) from each input to the other side's
+* feedback plate acts as negative feedback capacitance. It takes off three and a half trim
+* steps, so the untrimmed column lies midway between GAIN = 3 and 4 and the trim reaches
+* 3.5 steps either way.
 XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
-XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap, tuned on the trim bench
+XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; 6-unit tap, tuned on the gain steps bench
 XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
 XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
+XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; matches side S
 XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * tap reset and hold-down

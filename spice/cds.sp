@@ -1,5 +1,5 @@
 * cds: reset and signal hold capacitors with their switches
-.subckt cds OUT_S OUT_D SIG_S SIG_D RST_S RST_D SHR SHRB SHS SHSB VPRE_S VPRE_D VDD VSS
+.subckt cds OUT_S OUT_D SIG_S SIG_D RST_S RST_D RST RSTB SHR SHRB SHS SHSB VPRE_S VPRE_D VDD VSS
 
 * hold capacitors
 XCRS RST_S VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, kT/C of 64 uV
@@ -29,4 +29,13 @@ XNQS VPRE_S SHR SIG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XPQS VPRE_S SHRB SIG_S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XNQD VPRE_D SHR SIG_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XPQD VPRE_D SHRB SIG_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+
+* reset pair pre-charge
+* The same for the reset caps during PH_RST, so PH_SHR starts from the level the outputs
+* start from rather than from the previous row's, and the first row after power-up needs no
+* more settling than any other.
+XNQRS VPRE_S RST RST_S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a discharged cap after power-up within the 0.5 us of PH_RST
+XPQRS VPRE_S RSTB RST_S VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; PMOS half
+XNQRD VPRE_D RST RST_D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as side S
+XPQRD VPRE_D RSTB RST_D VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as side S
 .ends cds

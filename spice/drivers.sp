@@ -1,7 +1,7 @@
 * drivers: phase buffers and complements, code gating with PH_INJ and TEST
 .subckt drivers PH_RST PH_AMP PH_SHR PH_SHS PH_INJ TEST OFS0 OFS1 OFS2 OFS3 OFS4 GAIN0 GAIN1 GAIN2
 + RST RSTB AMP AMPB SHR SHRB SHS SHSB PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 TPS TPD
-+ G0 G1 G2 GB0 GB1 GB2 VDD VSS
++ G0 G1 G2 GB0 GB1 GB2 BRIDGEB VDD VSS
 
 * phases, true and complement aligned
 * The complement passes an always-on transmission gate where the true output passes an
@@ -40,6 +40,17 @@ XNINJB injb PH_INJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XPINJB injb PH_INJ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS for equal edges
 XNINJ inj injb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fans out to eleven plate gates
 XPINJ inj injb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS for equal edges
+
+* DAC bridge reset, active low
+* It waits for PH_INJ to fall as well as for PH_RST, because the plates return to VDD at
+* PH_INJ's fall, 0.2 us into reset. A bridge held at VDD while they return is lifted above
+* VDD by the whole step. idle is taken after inj, so the reset starts as the plates rise.
+XNIDLE idle inj VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; one NAND input
+XPIDLE idle inj VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS for equal edges
+XNBR1 BRIDGEB RST sBR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair, twice the inverter's NMOS
+XNBR2 sBR idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair
+XPBR1 BRIDGEB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; parallel pull-up, four 0.42/1 gates of load
+XPBR2 BRIDGEB idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; parallel pull-up
 
 * offset plates
 * Side S steps the set bits and side D the clear ones, so both inject charge of the sign of light.

@@ -1,5 +1,5 @@
 * offset_dac: two-stage capacitive bridge per side, plates step VDD to VSS at PH_INJ
-.subckt offset_dac IN_S IN_D PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 RSTB VDD VSS
+.subckt offset_dac IN_S IN_D PS0 PS1 PS2 PS3 PS4 PD0 PD1 PD2 PD3 PD4 BRIDGEB VDD VSS
 
 * side S, binary plates on the first bridge node
 XB0S n1s PS0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
@@ -25,13 +25,15 @@ XG2D n2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side 
 XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * bridge reset to VDD
-* At OFS = 31 the first node falls by 1.75 V. Started at VDD it ends near 0.05 V; started at VCM
-* it would clamp on a junction below VSS and lose the top codes.
+* At OFS = 31 the first node falls by 1.75 V, so it starts from VDD to end near 0.05 V.
+* Nothing on it clamps below VSS: the only junction is the reset PMOS's p+ drain in its
+* n-well, which conducts only above VDD. BRIDGEB therefore asserts only once the plates are
+* back at VDD (PH_INJ low), so the returning step cannot lift the nodes above VDD.
 * The nodes then float for 3 us with up to 1.84 V across the off switch. At ff_hot a 0.15 um
 * device leaks enough in that time to take a quarter of the end codes' charge, so the switches
 * are 1 um long.
-XRN1S n1s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage, resets 320 fF in 10 ns
-XRN2S n2s RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
-XRN1D n1d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
-XRN2D n2d RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
+XRN1S n1s BRIDGEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage, resets 320 fF in 10 ns
+XRN2S n2s BRIDGEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
+XRN1D n1d BRIDGEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
+XRN2D n2d BRIDGEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for low leakage
 .ends offset_dac
