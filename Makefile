@@ -1,8 +1,10 @@
 # nowell-readout: column readout macro on SKY130
 CONFIG := signoff/readout.toml
 SIGNOFF := signoff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: read test tests signoff headroom benchmark crossings clean
+.PHONY: read test tests signoff layout headroom benchmark crossings clean
 
 # typical pixel read with its figures
 read:
@@ -16,6 +18,14 @@ tests:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn blocks, one GDS each in build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 # vds - vdsat of every OTA device at ss_cold and at the fast, hot, low-supply crossing
 headroom:
