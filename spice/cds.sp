@@ -2,23 +2,23 @@
 .subckt cds OUT_S OUT_D SIG_S SIG_D RST_S RST_D RST RSTB SHR SHRB SHS SHSB VPRE_S VPRE_D VDD VSS
 
 * hold capacitors
-XCRS RST_S VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, kT/C of 64 uV
-XCRD RST_D VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
-XCSS SIG_S VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
-XCSD SIG_D VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+XCRS RST_S VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.5 pF, with the OTA's own 1.5 pF the load that sets its thermal noise
+XCRD RST_D VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.5 pF
+XCSS SIG_S VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.5 pF
+XCSD SIG_D VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.5 pF
 
 * sample switches
-* Transmission gates with short devices: at ss_cold the worst level near VCM still gives 75 kOhm,
-* a 75 ns time constant against 1.8 us of tracking. All four are equal, so their charge cancels
-* between the reset and signal samples.
-XNRS OUT_S SHR RST_S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low half of the swing
-XPRS OUT_S SHRB RST_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high half of the swing
-XNRD OUT_D SHR RST_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as side S
-XPRD OUT_D SHRB RST_D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as side S
-XNSS OUT_S SHS SIG_S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
-XPSS OUT_S SHSB SIG_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
-XNSD OUT_D SHS SIG_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
-XPSD OUT_D SHSB SIG_D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the reset pair
+* Transmission gates with short devices: at ss_cold the worst level near VCM still gives about
+* 37 kOhm, a 56 ns time constant against 1.8 us of tracking. All four are equal, so their charge
+* cancels between the reset and signal samples.
+XNRS OUT_S SHR RST_S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low half of the swing
+XPRS OUT_S SHRB RST_S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; high half of the swing
+XNRD OUT_D SHR RST_D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as side S
+XPRD OUT_D SHRB RST_D VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as side S
+XNSS OUT_S SHS SIG_S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the reset pair
+XPSS OUT_S SHSB SIG_S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the reset pair
+XNSD OUT_D SHS SIG_D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the reset pair
+XPSD OUT_D SHSB SIG_D VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the reset pair
 
 * signal pair pre-charge
 * While the reset pair tracks, the signal caps are brought to the pre-charge levels, which the

@@ -6,9 +6,9 @@
 * near 1 kOhm at every corner. At ss_cold neither device of a transmission gate conducts at VCM,
 * so the gate is bootstrapped to VDD above the output.
 XBAZS OUT_S gazs RST RSTB VDD VSS booster
-XMAZS OUT_S gazs IN_S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.5 kOhm with VDD of gate drive
+XMAZS OUT_S gazs IN_S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.25 kOhm with VDD of gate drive, its pole with the line well above the reset crossover
 XBAZD OUT_D gazd RST RSTB VDD VSS booster
-XMAZD OUT_D gazd IN_D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches side S
+XMAZD OUT_D gazd IN_D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches side S
 
 * pre-charge of the feedback plates
 * VPRE_S is low enough for the NMOS and VPRE_D high enough for the PMOS at every corner.
