@@ -105,39 +105,64 @@ save v(LINE_S) v(LINE_D) v(xcol.vc) v(xcol.xdac.n1s) v(xcol.xdac.n2s) v(xcol.xda
 tran 5n 14u
 
 * held levels from the transient, 1.5 us into the second transfer
+let os = -1e30
 meas tran os find v(xcol.out_s) at=14u
+let od = -1e30
 meas tran od find v(xcol.out_d) at=14u
+let ls = -1e30
 meas tran ls find v(LINE_S) at=14u
+let ld = -1e30
 meas tran ld find v(LINE_D) at=14u
+let vc = -1e30
 meas tran vc find v(xcol.vc) at=14u
-let across = os - ls
-alter VLS dc = $&across
-let across = od - ld
-alter VLD dc = $&across
-let across = (os + od) / 2 - vc
-alter VLC dc = $&across
+let n4 = -1e30
+meas tran n4 find v(xcol.xdac.n1s) at=14u
+let n5 = -1e30
+meas tran n5 find v(xcol.xdac.n2s) at=14u
+let n6 = -1e30
+meas tran n6 find v(xcol.xdac.n1d) at=14u
+let n7 = -1e30
+meas tran n7 find v(xcol.xdac.n2d) at=14u
+let n8 = -1e30
+meas tran n8 find v(xcol.xcap.t0s) at=14u
+let n9 = -1e30
+meas tran n9 find v(xcol.xcap.t1s) at=14u
+let n10 = -1e30
+meas tran n10 find v(xcol.xcap.t2s) at=14u
+let n11 = -1e30
+meas tran n11 find v(xcol.xcap.xs) at=14u
+let n12 = -1e30
+meas tran n12 find v(xcol.xcap.t0d) at=14u
+let n13 = -1e30
+meas tran n13 find v(xcol.xcap.t1d) at=14u
+let n14 = -1e30
+meas tran n14 find v(xcol.xcap.t2d) at=14u
+let n15 = -1e30
+meas tran n15 find v(xcol.xcap.xd) at=14u
+let n16 = -1e30
+meas tran n16 find v(RST_S) at=14u
+let n17 = -1e30
+meas tran n17 find v(RST_D) at=14u
+let n18 = -1e30
+meas tran n18 find v(xls.dark) at=14u
+let n19 = -1e30
+meas tran n19 find v(xld.dark) at=14u
+if os < -1e29 or od < -1e29 or ls < -1e29 or ld < -1e29 or vc < -1e29 or n4 < -1e29 or n5 < -1e29 or n6 < -1e29 or n7 < -1e29 or n8 < -1e29 or n9 < -1e29 or n10 < -1e29 or n11 < -1e29 or n12 < -1e29 or n13 < -1e29 or n14 < -1e29 or n15 < -1e29 or n16 < -1e29 or n17 < -1e29 or n18 < -1e29 or n19 < -1e29
+  echo "noise: a held level of the transient was not measured"
+  quit 1
+end
+let across_s = os - ls
+alter VLS dc = $&across_s
+let across_d = od - ld
+alter VLD dc = $&across_d
+let across_cm = (os + od) / 2 - vc
+alter VLC dc = $&across_cm
 alter RLS = 1e-3
 alter RLD = 1e-3
 alter RLC = 1e-3
 alter LLS = 1e9
 alter LLD = 1e9
 alter LLC = 1e9
-meas tran n4 find v(xcol.xdac.n1s) at=14u
-meas tran n5 find v(xcol.xdac.n2s) at=14u
-meas tran n6 find v(xcol.xdac.n1d) at=14u
-meas tran n7 find v(xcol.xdac.n2d) at=14u
-meas tran n8 find v(xcol.xcap.t0s) at=14u
-meas tran n9 find v(xcol.xcap.t1s) at=14u
-meas tran n10 find v(xcol.xcap.t2s) at=14u
-meas tran n11 find v(xcol.xcap.xs) at=14u
-meas tran n12 find v(xcol.xcap.t0d) at=14u
-meas tran n13 find v(xcol.xcap.t1d) at=14u
-meas tran n14 find v(xcol.xcap.t2d) at=14u
-meas tran n15 find v(xcol.xcap.xd) at=14u
-meas tran n16 find v(RST_S) at=14u
-meas tran n17 find v(RST_D) at=14u
-meas tran n18 find v(xls.dark) at=14u
-meas tran n19 find v(xld.dark) at=14u
 alter VH4 dc = $&n4
 alter VH5 dc = $&n5
 alter VH6 dc = $&n6

@@ -22,9 +22,29 @@ tran 2n 19.6u
 * PH_SHS stays high to 19.8 us, so the outputs keep their hold load over the whole window,
 * and the final value is taken at 19.5 us, where a slow tail would show.
 let vdiff = v(xh.xcol.out_s) - v(xh.xcol.out_d)
+let vfinal = -1e30
+let vbefore = -1e30
 meas tran vfinal find vdiff at=19.5u
+meas tran vbefore find vdiff at=12.45u
+if vfinal < -1e29 or vbefore < -1e29
+  echo "settle: the output levels were not measured"
+  quit 1
+end
+
+* the step must be a full-scale one, or the 0.1% figure means nothing
+let step_mv = (vfinal - vbefore) * 1000
+echo "step_mv = $&step_mv"
+if step_mv < 500
+  echo "settle: the step is under half of full scale"
+  quit 1
+end
 let err = abs(vdiff - vfinal)
+let tlast = -1e30
 meas tran tlast when err=1e-3 cross=last
+if tlast < -1e29
+  echo "settle: the error never crosses 0.1% of full scale"
+  quit 1
+end
 let time_us = (tlast - 12.5e-6) * 1e6
 echo "time_us = $&time_us"
 .endc

@@ -16,14 +16,18 @@ XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 * holds the feedback unit at VTAP, so it cannot float below VSS and open its switch. The taps
 * sit near VTAP (VPRE_S, about 0.55 V), where plain NMOS switches conduct at every corner and
 * stay off with a negative gate-source voltage.
-XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.357 fF step, 0.89% of Cf
-XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=26 mult=26 ; 26-unit tap, 28 units on the node in all
+* Gain falls as 1/Cf, so a fixed step in Cf gives smaller steps in gain at the higher codes,
+* and the switch junctions add about 0.3 units to each tap node. The taps of 25, 11 and 5 units
+* are not binary on paper; they were chosen against the steps measured at every code (gain
+* steps bench), so that the largest step stays under 1% and the eight codes span 6.2%.
+XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.37 fF step
+XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=25 mult=25 ; 25-unit tap
 XB0S u0s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.714 fF step
-XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=12 mult=12 ; 12-unit tap, 14 in all
+XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.77 fF step
+XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=11 mult=11 ; 11-unit tap
 XB1S u1s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.43 fF step
-XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5-unit tap, 7 in all
+XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.40 fF step
+XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5-unit tap
 XB2S u2s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XK0S t0s G0 u0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1 kOhm against a 230 fF tap, gate at VDD
 XK1S t1s G1 u1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as bit 0
@@ -31,10 +35,10 @@ XK2S t2s G2 u2s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * gain trim T-networks, side D
 XA0D IN_D t0d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=26 mult=26 ; matches side S
+XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=25 mult=25 ; matches side S
 XB0D u0d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA1D IN_D t1d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=12 mult=12 ; matches side S
+XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=11 mult=11 ; matches side S
 XB1D u1d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA2D IN_D t2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side S

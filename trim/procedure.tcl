@@ -6,6 +6,10 @@ namespace eval ::trim {
     variable ofs_max 31
     variable gain_max 7
     variable gain_nominal 4
+
+    # Test-step gain of GAIN = 0 to 7 against 25 mV/fC, at tt on transistors (gain steps bench).
+    # The steps are not equal, so the code is chosen from this table rather than from a step.
+    variable code_gain_pct {3.245 2.277 1.280 0.350 -0.281 -1.182 -2.113 -2.981}
 }
 
 # Reads
@@ -96,6 +100,23 @@ proc ::trim::better {first second} {
     expr {$code_a <= $code_b ? $first : $second}
 }
 
+# Code whose gain the table predicts nearest 25 mV/fC, from the gain read at the nominal code.
+# Returns the code and its predicted gain in percent.
+proc ::trim::predict_gain {untrimmed_pct} {
+    variable code_gain_pct
+    variable gain_nominal
+    set nominal [lindex $code_gain_pct $gain_nominal]
+    set best {}
+    for {set code 0} {$code < [llength $code_gain_pct]} {incr code} {
+        set ratio [expr {(1.0 + [lindex $code_gain_pct $code] / 100.0) / (1.0 + $nominal / 100.0)}]
+        set predicted [expr {((1.0 + $untrimmed_pct / 100.0) * $ratio - 1.0) * 100.0}]
+        if {$best eq "" || abs($predicted) < abs([lindex $best 1])} {
+            set best [list $code $predicted]
+        }
+    }
+    return $best
+}
+
 # Procedure
 
 proc ::trim::run {reader} {
@@ -143,10 +164,12 @@ proc ::trim::run {reader} {
     lassign $chosen ofs_code offset_residual dark_read
     set dark [dict get $reads $dark_read]
 
-    # Gain code, both neighbours of the fractional code
-    set ideal_gain [snap [expr {$gain_nominal + $gain_untrimmed}]]
-    set low_code [clamp [expr {int(floor($ideal_gain))}] 0 $gain_max]
-    set high_code [clamp [expr {int(ceil($ideal_gain))}] 0 $gain_max]
+    # Gain code: the code the table predicts, and its neighbour across zero
+    lassign [predict_gain $gain_untrimmed] predicted predicted_pct
+    set neighbour [expr {$predicted_pct > 0.0 ? $predicted + 1 : $predicted - 1}]
+    set neighbour [clamp $neighbour 0 $gain_max]
+    set low_code [expr {min($predicted, $neighbour)}]
+    set high_code [expr {max($predicted, $neighbour)}]
     set requests [list [request gain_low $ofs_code $low_code 1]]
     if {$high_code != $low_code} {
         lappend requests [request gain_high $ofs_code $high_code 1]
@@ -168,7 +191,7 @@ proc ::trim::run {reader} {
         gain_code $gain_code \
         offset_mv $offset_residual \
         gain_error_pct $gain_residual \
-        offset_untrimmed_mv $dark_mv \
+        offset_untrimmed_mv $dark16 \
         gain_untrimmed_pct $gain_untrimmed \
         dac_step_mv $step_mv \
         dac_span_mv [expr {$ofs_max * $step_mv / 2.0}] \

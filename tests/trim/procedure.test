@@ -19,7 +19,7 @@ foreach case [::synthetic::load_cases [file join $::cases columns.txt]] {
         lmap figure {offset_untrimmed_mv gain_untrimmed_pct dac_step_mv dac_span_mv} {
             ::synthetic::fixed [dict get $result $figure]
         }
-    } -result [lmap value [list $offset $gain $step [expr {15.5 * $step}]] {::synthetic::fixed $value}]
+    } -result [lmap value [list [expr {$offset + $step / 2.0}] $gain $step [expr {15.5 * $step}]] {::synthetic::fixed $value}]
 }
 
 # Reads made
@@ -58,7 +58,7 @@ test procedure-supply-1v71-gain "a column 1.5% high at 1.71 V reads 1.5%, not 1.
 } -result 1.5000
 
 # Gains midway between codes must trim within 0.5%
-foreach label {minus_3p5 minus_2p5 plus_3p5} gain {-3.5 -2.5 3.5} code {1 2 7} {
+foreach label {minus_3p5 minus_2p5 plus_3p5} gain {-3.5 -2.5 3.5} code {0 1 7} {
     test procedure-midway-$label-code "untrimmed gain $gain% picks code $code" -body {
         dict get [::synthetic::run [::synthetic::column 2.0 4.0 $gain 1.80]] gain_code
     } -result $code
@@ -86,6 +86,31 @@ test procedure-better-tie "a tie goes to the lower code, in either order" -body 
 test procedure-report "every figure printed as name = number" -body {
     ::trim::format_figures [::synthetic::run [::synthetic::column 10.0 4.0 2.0 1.80]]
 } -result [join {
-    "offset_mv = 0.0000" "gain_error_pct = 0.0000" "offset_untrimmed_mv = 10.0000"
+    "offset_mv = 0.0000" "gain_error_pct = 0.1261" "offset_untrimmed_mv = 12.0000"
     "gain_untrimmed_pct = 2.0000" "ofs_code = 13" "gain_code = 6" "dac_step_mv = 4.0000"
-    "dac_span_mv = 62.0000" "gain_low_pct = 0.0000" "gain_high_pct = 0.0000"} \n]
+    "dac_span_mv = 62.0000" "gain_low_pct = 0.1261" "gain_high_pct = -0.7618"} \n]
+
+# Spread of columns about the typical one, on the code gains measured at tt on transistors
+# (gain steps bench, schematic): every column within 3.5% of the typical trims within 0.47%.
+set measured_gains {3.24503 2.27717 1.27966 0.350454 -0.280592 -1.1815 -2.11305 -2.98132}
+
+test procedure-spread-worst "columns from -3.5% to +3.5% about the typical, in 0.1% steps, trim within 0.47%" -body {
+    set worst 0.0
+    set over {}
+    for {set tenth -35} {$tenth <= 35} {incr tenth} {
+        set spread [expr {$tenth / 10.0}]
+        set result [::synthetic::run [::synthetic::spread 2.0 4.0 $spread 1.80 $measured_gains]]
+        set residual [expr {abs([dict get $result gain_error_pct])}]
+        set worst [expr {max($worst, $residual)}]
+        if {$residual > 0.47} {
+            lappend over [format "%+.1f%%: %.3f%%" $spread $residual]
+        }
+    }
+    list [format %.3f $worst] $over
+} -result {0.457 {}}
+
+test procedure-spread-typical "the typical column, -0.28% at GAIN = 4 and +0.35% at 3, keeps GAIN = 4" -body {
+    set result [::synthetic::run [::synthetic::spread 2.0 4.0 0.0 1.80 $measured_gains]]
+    list [dict get $result gain_code] [::synthetic::fixed [dict get $result gain_low_pct]] \
+        [::synthetic::fixed [dict get $result gain_high_pct]]
+} -result {4 0.3505 -0.2806}

@@ -1,11 +1,26 @@
-# Synthetic column for the trim tests: a known offset, DAC step and gain, and 1% of Cf a gain code.
+# Synthetic column for the trim tests: a known offset, DAC step and gain, and a table of code gains.
 
 namespace eval ::synthetic {
     variable requests {}
 }
 
-proc ::synthetic::column {offset_mv step_mv gain_pct vdd} {
-    dict create offset_mv $offset_mv step_mv $step_mv gain_pct $gain_pct vdd $vdd
+# gain_pct is the test-step gain at GAIN = 4; code_gains gives each code's gain in percent, of
+# which only the ratios to code 4 matter (the design's table unless another is given).
+proc ::synthetic::column {offset_mv step_mv gain_pct vdd {code_gains ""}} {
+    if {$code_gains eq ""} {
+        set code_gains $::trim::code_gain_pct
+    }
+    dict create offset_mv $offset_mv step_mv $step_mv gain_pct $gain_pct vdd $vdd code_gains $code_gains
+}
+
+# A column whose gain lies e_pct from that of the typical column, at every code
+proc ::synthetic::spread {offset_mv step_mv e_pct vdd {code_gains ""}} {
+    if {$code_gains eq ""} {
+        set code_gains $::trim::code_gain_pct
+    }
+    set nominal [lindex $code_gains 4]
+    set gain_pct [expr {((1.0 + $e_pct / 100.0) * (1.0 + $nominal / 100.0) - 1.0) * 100.0}]
+    column $offset_mv $step_mv $gain_pct $vdd $code_gains
 }
 
 # Every charge lands on Cf, so the gain code scales the offset and the DAC too
@@ -13,8 +28,9 @@ proc ::synthetic::vout_mv {column ofs gain test} {
     dict with column {
         set charge_mv [expr {$offset_mv + (2 * $ofs - 31) * $step_mv / 2.0
             + $test * 500.0 * $vdd * (1.0 + $gain_pct / 100.0)}]
+        set ratio [expr {(1.0 + [lindex $code_gains $gain] / 100.0) / (1.0 + [lindex $code_gains 4] / 100.0)}]
     }
-    expr {$charge_mv / (1.0 + 0.01 * ($gain - 4))}
+    expr {$charge_mv * $ratio}
 }
 
 proc ::synthetic::reader {column requests} {
