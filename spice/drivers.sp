@@ -51,9 +51,13 @@ XNBR1 BRIDGEB RST sBR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XNBR2 sBR idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair
 XPBR1 BRIDGEB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; parallel pull-up, four 0.42/1 gates of load
 XPBR2 BRIDGEB idle VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; parallel pull-up
+XNBR3 sBR RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the stack's middle at VSS out of reset, where idle's fall drove it 0.2 V below
 
 * offset plates
 * Side S steps the set bits and side D the clear ones, so both inject charge of the sign of light.
+* When the stepped plates return, the bridge node rises by up to 0.85 V in a nanosecond and
+* drags the plates that stay at VDD up with it. The holders of the 8- and 16-unit plates are
+* wide enough to keep that overshoot near 0.1 V.
 
 XNOFB0 ofsb0 OFS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static code
 XPOFB0 ofsb0 OFS0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS for equal edges
@@ -93,22 +97,22 @@ XPOFB3 ofsb3 OFS3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XNAS3 PS3 inj sS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives an 8-unit plate
 XNBS3 sS3 OFS3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, same width
 XPAS3 PS3 inj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
-XPBS3 PS3 OFS3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
+XPBS3 PS3 OFS3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds a still plate against the bridge node's step
 XNAD3 PD3 inj sD3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches side S
 XNBD3 sD3 ofsb3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, same width
 XPAD3 PD3 inj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
-XPBD3 PD3 ofsb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
+XPBD3 PD3 ofsb3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds a still plate against the bridge node's step
 
 XNOFB4 ofsb4 OFS4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static code
 XPOFB4 ofsb4 OFS4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS for equal edges
 XNAS4 PS4 inj sS4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a 16-unit plate
 XNBS4 sS4 OFS4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, same width
 XPAS4 PS4 inj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
-XPBS4 PS4 OFS4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
+XPBS4 PS4 OFS4 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 160 fF plate, so twice bit 3's holder
 XNAD4 PD4 inj sD4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches side S
 XNBD4 sD4 ofsb4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, same width
 XPAD4 PD4 inj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
-XPBD4 PD4 ofsb4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one on at a time
+XPBD4 PD4 ofsb4 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 160 fF plate, so twice bit 3's holder
 
 * test plates
 * The idle twin sits behind the same gate with its code held low, so both inputs see equal drive.
