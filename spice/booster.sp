@@ -9,7 +9,7 @@ Xbottom_reset BOTTOM PHIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 Xtop_charge TOP GATE VDD TOP sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 0.5 so its leakage at zero Vgs holds TOP through a 9.4 us on phase at ff_hot
 
 * on path
-Xtop_pass GATE CONTROL TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, the gate rises over a few ns and the switch joins its two sides before the gate is fully up
+Xtop_pass GATE CONTROL TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, the gate rises over about 2 ns so the switch joins its two sides before the gate is fully up
 Xinput_pass IN GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; wide to catch BOTTOM at IN early, which limits its dip below VSS at turn-on
 Xkick CONTROL PHI BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so CONTROL falls only after the discharge path is off
 Xcontrol_hold CONTROL GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds CONTROL at BOTTOM for any IN, weak so it yields at turn-off
