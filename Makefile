@@ -4,7 +4,7 @@ SIGNOFF := signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: read test tests signoff layout headroom benchmark crossings clean
+.PHONY: read test tests signoff layout headroom gain-steps crossings trim-planted montecarlo benchmark clean
 
 # typical pixel read with its figures
 read:
@@ -30,8 +30,50 @@ build/layout/%.gds: layout/%.tcl
 # vds - vdsat of every OTA device at ss_cold and at the fast, hot, low-supply crossing
 headroom:
 	tclsh benches/headroom.tcl spice/ota.sp benches/headroom.sp
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold --schematic
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ff_hot --at vdd=1.71 --schematic
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold --schematic --out build/headroom/ss_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ff_hot --at vdd=1.71 --schematic --out build/headroom/ff_hot_1v71
+	@for run in ss_cold ff_hot_1v71; do \
+	  grep -h "^min_margin_mv" build/headroom/$$run/spec/headroom/*/run.log | sed "s/^/$$run: /" || exit 1; \
+	done
+
+# test-step gain at every gain code, tt on transistors
+gain-steps:
+	$(SIGNOFF) sim $(CONFIG) gain_steps --corner tt --out build/gain_steps
+	@grep -h "^\(gain\|step\)_pct" build/gain_steps/spec/gain_steps/tt/run.log
+
+# each block's shortest bench at the crossings: slow and cold with cap low, fast and hot at 1.71 V
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_BENCHES := read settle inl stability dac startup noise stress
+crossings:
+	mkdir -p build
+	@for corner in ss_cold_cap_low ff_hot_1v71; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	      > build/crossings.$$corner.$$bench.log 2>&1 & \
+	  done; wait; \
+	done
+	tclsh benches/headroom.tcl spice/ota.sp benches/headroom.sp
+	$(SIGNOFF) sim $(CROSSINGS) headroom --corner ss_cold_cap_low --schematic --out build/crossings/ss_cold_cap_low/headroom > build/crossings.ss_cold_cap_low.headroom.log 2>&1
+	$(SIGNOFF) sim $(CROSSINGS) headroom --corner ff_hot_1v71 --schematic --out build/crossings/ff_hot_1v71/headroom > build/crossings.ff_hot_1v71.headroom.log 2>&1
+	@for log in build/crossings.*.log; do echo "== $$log"; grep -E "^[a-z_]+ [a-z_0-9]+:" $$log | cut -c1-400; done
+
+# trim with a planted charge offset of +58 and -58 mV, codes held at ss_cold and ff_hot
+trim-planted:
+	mkdir -p build
+	@for planted in 58 -58; do \
+	  for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 0 --at planted_offset_mv=$$planted \
+	      --out build/trim_planted/$$corner/$$planted > build/trim_planted.$$corner.$$planted.log 2>&1 & \
+	  done; \
+	done; wait
+	@for log in build/trim_planted.*.log; do echo "== $$log"; grep "^trim" $$log || exit 1; done
+
+# 30 fixed-seed mismatch samples of the trim and parasitic benches at tt
+montecarlo:
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/montecarlo/trim > build/montecarlo.trim.log 2>&1
+	$(SIGNOFF) sim $(CONFIG) parasitic --corner tt --samples 30 --out build/montecarlo/parasitic > build/montecarlo.parasitic.log 2>&1
+	@grep -h "mismatch" build/montecarlo.trim.log build/montecarlo.parasitic.log
 
 # one 10 us read on one core
 benchmark:

@@ -38,11 +38,18 @@ proc ::trim::bench::main {} {
             error "cannot read $path"
         }
     }
+    if {[info exists ::env(SIGNOFF_PLANTED_OFFSET_MV)]} {
+        set planted $::env(SIGNOFF_PLANTED_OFFSET_MV)
+        if {![::trim::finite $planted]} {
+            error "planted offset '$planted' is not a number"
+        }
+        set ::trim::simulator::planted_offset_mv $planted
+    }
     file mkdir $dir
     set journal [file join $dir trim.log]
     close [open $journal w]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    ::trim::simulator::log_line $journal "corner $corner, seed '$seed', held at $corner_temp C and $corner_vdd V"
+    ::trim::simulator::log_line $journal "corner $corner, seed '$seed', held at $corner_temp C and $corner_vdd V, planted offset $::trim::simulator::planted_offset_mv mV"
 
     # Trim at 27 C and 1.80 V. The copy differs from the header only in these two
     # lines, so each mismatch sample draws the same devices in both conditions.

@@ -17,6 +17,10 @@ set numdgt=10
 set ngbehavior=hsa
 }
     variable run_count 0
+
+    # Bench stimulus for the planted-offset runs: charge of the sign of light stepped onto one
+    # line at PH_INJ, in mV of VOUT at 25 mV/fC and 1.80 V, positive on LINE_S, negative on LINE_D
+    variable planted_offset_mv 0.0
 }
 
 # Header at another temperature and supply
@@ -124,6 +128,14 @@ proc ::trim::simulator::deck {title header netlist root rows} {
     lappend lines "xline_s LINE_S ROW_S PD_S VSS pixel_line" "xline_d LINE_D ROW_D PD_D VSS pixel_line"
     foreach output {SIG_S SIG_D RST_S RST_D} {
         lappend lines "xload_[string tolower $output] $output VSS next_stage"
+    }
+
+    variable planted_offset_mv
+    if {$planted_offset_mv != 0.0} {
+        set line [expr {$planted_offset_mv > 0.0 ? "LINE_S" : "LINE_D"}]
+        set farads [expr {abs($planted_offset_mv) / 25.0 / 1.80 * 1e-15}]
+        lappend lines "" "* planted offset, a bench stimulus: [format %.1f $planted_offset_mv] mV of charge that steps with PH_INJ"
+        lappend lines "Bplant plant VSS V = v(VDD, VSS) - v(PH_INJ, VSS)" "Cplant $line plant [format %.6g $farads]"
     }
 
     lappend lines "" "* column"
