@@ -30,8 +30,11 @@ the largest, so Cf is 41.8 fF at code 4 instead of 40 fF. With the loop gain's
 1% the untrimmed pixel gain came out near -5%, beyond function_tt's 3.5%.
 
 Fix: a fixed T-network from each input to the other side's feedback plate
-acts as negative feedback capacitance. With a 3-unit tap it takes 2.0 fF off,
-and the read bench gives -0.09% at code 4 (4-unit tap: -0.90%).
+acts as negative feedback capacitance. With a 3-unit tap it took 2.0 fF off,
+and the read bench gave -0.09% at code 4 (4-unit tap: -0.90%). The trim steps
+have since shrunk (below), and the cross tap is now 6 units, which puts the
+untrimmed test gain between GAIN = 3 and 4: +0.35 and -0.28% at tt (gain steps
+bench, schematic).
 
 Operating points of the noise and stability benches
 ---------------------------------------------------
@@ -115,8 +118,10 @@ tt and 0.20% at ff_hot (read bench lag_pct), and the trim bench's test reads
 to +5.2 mV at ss_cold. Fix: the OTA at its 30 uA budget (tail 25 uA, folding
 sources 15 uA a side), a 96/0.45 input pair, input cascodes that keep the
 input drains off the folding nodes, and L 4 sinks; A0 rose from 79 to 88 dB.
-lag_pct is now 0.016, 0.019 and 0.034 at tt, ss_cold and ff_hot, and the
-parasitic samples lie within +/- 0.16 mV at every corner.
+lag_pct was then 0.016, 0.019 and 0.034 at tt, ss_cold and ff_hot. With the
+row selects held to 5.6 us and the present OTA it is 0.0026, 0.0036 and 0.0017%
+(read bench in the sign-off run, OTA, CMFB and DAC extracted), and the
+parasitic samples lie within -0.11 to +0.34 mV.
 
 Noise over its limit at ff_hot
 ------------------------------
@@ -130,5 +135,116 @@ was the first attempt: larger and shorter input devices, more current and input
 cascodes kept the figure level (1.714 before, 1.719 after, noise bench at
 ff_hot) while the lag fell,
 because each larger input device adds capacitance to the input and so noise
-gain. The row stays open; the next attempts are a larger input area at a
-lower noise gain, and a CMFB half with less flicker.
+gain. That left the row open after one attempt; the next section closes it.
+
+Noise closed with more current and a larger load
+------------------------------------------------
+
+With the row selects held until after PH_SHS (5.6 us) the pixel term counts
+once, and the bench's 2kTC is right. Each attempt below was run with the noise,
+settle and stability benches at ff_hot on the schematic.
+
+1. Twice the OTA current (tail 50 uA, folding sources 30 uA a side), an input
+   pair twice as wide (192/0.45) and 3 pF hold caps: 1.300 mV at ff_hot and
+   1.017 mV at tt, settling 2.14 us, but the reset loop kept only 50.9 deg
+   (54.0 deg once the stability bench held the switch gate right, below). In
+   reset the OTA drives the line alone, and twice the gm put the crossover at
+   41 MHz with the folding pole near 100 MHz.
+2. PMOS cascodes 0.5 um long instead of 0.9 um, in the OTA and its bias
+   replicas: 60.2 to 60.4 deg, but the cascode's headroom at ff_hot with 1.71 V
+   fell to 12.9 mV against 50 (make headroom). Dropped.
+3. Folding sources of 35 uA, so that the transfer no longer cuts a cascode off:
+   58.9 deg at ff_hot, 1.330 mV, and the NMOS cascodes and sinks left
+   saturation at ss_cold (-162 mV of margin) even with cascodes twice as wide.
+   Dropped; the OTA now says that a full-scale transfer cuts the cascode off for
+   a few tens of ns.
+4. A fixed MIM load on each output, which sets the reset crossover, with the
+   hold cap made smaller so that the load in the samples stays about the same.
+   2 pF holds with 1 pF loads gave 1.303 mV and 63.5 deg; 2.5 pF with 1 pF gave
+   1.257 mV and 63.5 deg but settled in 2.44 us; 1.5 pF holds with 1.5 pF loads
+   gave 1.304 mV, 2.11 us and 66.7 deg at ff_hot (65.6 at ss_cold), with
+   53.6 mV of headroom. Kept.
+
+With the OTA, CMFB and DAC extracted the sign-off run gives 1.304 mV at ff_hot,
+0.816 mV at ss_cold and 1.022 mV at tt, so the 1.0 mV stretch at tt is missed by
+2%. Power is 150.7 uW at tt with the bias current counted.
+
+The bootstrapped gate held by 100 GOhm in the stability bench
+-------------------------------------------------------------
+
+The stability bench held the auto-zero switch's gate at the transient's level
+through 100 GOhm, but the booster's off devices leak more than that resistor
+passes, and the operating point put the gate at 1.76 V instead of 2.65 V
+(ff_hot). The switch then measured about 1 kOhm, whose pole with the line took
+some 20 deg off the reset loop. Fix: 1 MOhm (noiseless) on these two gates,
+which the 295 fF bootstrap capacitor still outweighs above 1 MHz, and the bench
+now fails if either gate's operating point is more than 10 mV from the
+transient's. The same bench now takes both states in the third row, because
+the common mode of the second row's reset had not settled from the operating
+point (10.05 mV apart).
+
+First rows in the DAC bench
+---------------------------
+
+At ff_hot the DAC bench's low step read 4.28 mV (5.05 mV once the OTA was
+doubled) against 4.19 and 4.20 mV for the middle and high steps. The code 0
+read came from the second row after the operating point, which still settles
+by about 0.8 mV. Fix: two warm-up rows; the low step is then 4.19 mV on the
+schematic and 4.02 mV with the drawn DAC.
+
+Gain steps not binary on transistors
+------------------------------------
+
+Taps of 26, 12 and 5 units (binary on paper) gave steps of 0.93 to 0.80% with
+0.63% between GAIN = 3 and 4, and a spread of columns from -3.5 to +3.5%
+trimmed within 0.48% at best (gain steps bench at tt). Two effects add: the
+gain falls as 1/Cf, so a fixed step in Cf is a smaller step in gain at the
+higher codes, and the switch junctions add about 0.3 units to every tap node,
+which matters more for the small taps. A model fitted to those eight reads
+chose taps of 25, 11 and 5 units; on transistors they give 0.63 to 1.00%
+steps, 6.2% in all, and every column from -3.5 to +3.5% (0.1% steps) trims
+within 0.457% (procedure test with the measured steps).
+
+Device stress at the DAC plates and the booster
+-----------------------------------------------
+
+The first stress run at tt gave 2.37 V across the driver of a DAC plate that
+stays at VDD (XPBD4 |Vgd|): when the stepped plates return at PH_INJ's fall,
+the bridge node rises by up to 0.85 V within a nanosecond and drags the still
+plates above VDD through their 160 fF. Attempts, all on the stress bench:
+
+1. Plate drivers starved with 4 um devices to slow every plate: the still
+   plate fell to 2.03 V, but the long gates coupled PH_INJ's edge into the
+   small plates, 2.47 V at tt.
+2. PH_INJ's buffer starved instead: the buffer's own node overshot to 2.57 V
+   through its 8 um gates, and the plates still switched within 3 ns.
+3. Wide holders (4 and 8 um) on the 8- and 16-unit plates that stay at VDD:
+   the plates' overshoot is gone. The bridge-reset stack's middle node was
+   driven 0.2 V below VSS by its own gate (1.99 V across its NMOS) and now has a
+   keeper.
+4. The booster's pass device made weaker, so that the switch joins output and
+   line before its gate is fully up: 2.13 to 2.06 V at ff_hot.
+
+What is left is the booster and the switch at the start of reset, 1.99 V at
+tt, 1.95 V at ss_cold and 2.05 V at ff_hot (sign-off run, OTA, CMFB and DAC
+extracted). The gate sits VDD above the output, and the output is up to 0.3 V
+from the line when reset begins. The row stays open.
+
+Over-range read leaves charge on the pixel
+------------------------------------------
+
+A dark read after an 80 fC read is 0.81 mV off at tt but 5.70 mV at ff_hot,
+over the 5 mV of 0.5% of full scale (read bench, sign-off run). At cap low the
+80 fC needs 2.4 V of swing on Cf; both outputs rail, the line is left 35 mV low
+when the row select opens at 5.6 us, and the pixel keeps that. A restore of the
+line between PH_SHS and the row select's fall would cure it, but it changes the
+read sequence, so the row stays open.
+
+Drawn DAC below the step at ss_cold
+-----------------------------------
+
+The drawn DAC's bridge nodes carry about 37 and 9 fF of wiring, which takes
+2.5% off the step (60.41 mV of span at tt against 62.02 on the schematic). At
+1.80 V the locked span holds at every corner, but the project rows at the
+corner's own supply now read 3.69 mV and 57.6 mV at ss_cold, under 3.76 and
+58.28. The rows stay open.
