@@ -4,23 +4,33 @@ SIGNOFF := signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: read test tests signoff layout headroom gain-steps crossings trim-planted montecarlo benchmark clean
+.PHONY: read test tests signoff layout layout-png headroom gain-steps crossings trim-planted montecarlo benchmark clean
 
 # typical pixel read with its figures
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 # everything CI runs
-test: tests signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: tests layout signoff
 
 tests:
 	tclsh tests/run.tcl
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration, whole, each timed; a FAIL or ERROR stops the run
+signoff: layout
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	done
 
-# drawn blocks, one GDS each in build/layout
+# drawn blocks, one GDS each in build/layout, and their pictures for the datasheet
 layout: $(DRAWN:%=build/layout/%.gds)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(DRAWN:%=build/layout/%.gds) doc/figures
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

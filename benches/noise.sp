@@ -1,4 +1,6 @@
 noise: output noise of the transfer state at the hold caps, for double sampling
+* ngspice's MOSFET models have no junction shot noise, so the few pA of leakage on the lines
+* make none here; at that level it would add well under 10 uV.
 .include spice/column.sp
 .include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
