@@ -1,6 +1,7 @@
 noise: output noise of the transfer state at the hold caps, for double sampling
-* ngspice's MOSFET models have no junction shot noise, so the few pA of leakage on the lines
-* make none here; at that level it would add well under 10 uV.
+* ngspice's MOSFET models have no junction shot noise, so the leakage on the lines makes none
+* here. At 5 pA a line over the 3.1 us window it would be about 80 uV rms for both lines,
+* which adds about 3 uV to 1.3 mV in quadrature.
 .include spice/column.sp
 .include benches/fixtures/blocks.sp
 .include benches/fixtures/line.sp
