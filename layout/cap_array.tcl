@@ -1,10 +1,10 @@
 # cap_array: feedback, gain trim and test capacitors of both sides, with their switches
 
 # tap units a side, as in spice/cap_array.sp
-set t0_tap 25
-set t1_tap 11
-set t2_tap 5
-set cross_tap 6
+set t0_tap 24
+set t1_tap 10
+set t2_tap 4
+set cross_tap 2
 
 set pitch_x 5.6
 set pitch_y 6.0
@@ -31,10 +31,10 @@ set core {
 # Surplus tap slots become dummies, S slot and D twin together, in this order. The slots
 # that carry a tap's links to the switches are never on the list.
 set surplus {
-    t0 {{0 7} {0 4} {0 9} {0 2}}
+    t0 {{0 7} {0 4} {0 9} {0 2} {10 0}}
     t1 {{4 9} {4 2} {5 9} {5 2}}
-    t2 {{10 7}}
-    tx {{3 9} {3 2} {1 4}}
+    t2 {{10 7} {8 7}}
+    tx {{3 9} {3 2} {2 9} {2 2} {1 9} {1 2} {1 4}}
 }
 proc twin {c} { return [expr {$c < 6 ? $c + 1 : $c - 1}] }
 foreach {tap count} [list t0 $t0_tap t1 $t1_tap t2 $t2_tap tx $cross_tap] {
@@ -358,8 +358,17 @@ vwire m1 $x $y $xd_level
 via1 $x $xd_level
 set xs_spine [expr {[cx 11] + 0.7}]
 set xd_spine [expr {[cx 1] + 0.7}]
-hwire m2 $xs_level [expr {[lane 2] + 0.45}] $xs_spine
-hwire m2 $xd_level $xd_spine [expr {[lane 8] + 0.45}]
+# each link starts at the outermost cross tap that is left
+set xs_start [expr {[cx 7] + 0.7}]
+foreach c {2 4 7 9} {
+    if {[lindex $core 1 $c] eq "txs"} { set xs_start [expr {min($xs_start, [lane $c] + 0.45)}] }
+}
+set xd_end [expr {[cx 6] + 0.7}]
+foreach c {3 5 6 8} {
+    if {[lindex $core 1 $c] eq "txd"} { set xd_end [expr {max($xd_end, [lane $c] + 0.45)}] }
+}
+hwire m2 $xs_level $xs_start $xs_spine
+hwire m2 $xd_level $xd_spine $xd_end
 via1 $xs_spine $xs_level
 via1 $xd_spine $xd_level
 spine xs $xs_spine $xs_level

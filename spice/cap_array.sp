@@ -16,18 +16,19 @@ XCFD4 IN_D FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 * holds the feedback unit at VTAP, so it cannot float below VSS and open its switch. The taps
 * sit near VTAP (VPRE_S, about 0.55 V), where plain NMOS switches conduct at every corner and
 * stay off with a negative gate-source voltage.
-* Gain falls as 1/Cf, so a fixed step in Cf gives smaller steps in gain at the higher codes,
-* and the switch junctions add about 0.3 units to each tap node. The taps of 25, 11 and 5 units
-* are not binary on paper; they were chosen against the steps measured at every code (gain
-* steps bench), so that the largest step stays under 1% and the eight codes span 6.2%.
-XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.37 fF step
-XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=25 mult=25 ; 25-unit tap
+* Gain falls as 1/Cf, so a fixed step in Cf gives smaller steps in gain at the higher codes.
+* Each tap node also carries about 1.5 fF per unit to VSS in the drawn array (plate wiring and
+* the switch junctions). The taps of 24, 10 and 4 units are not binary on paper; they were
+* chosen against the steps measured at every code on the extracted array (gain steps bench),
+* so that the largest step stays under 0.94% and the eight codes span 5.9%.
+XA0S IN_S t0s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; input unit of bit 0
+XT0S t0s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=24 mult=24 ; 24-unit tap, LSB of about 0.87%
 XB0S u0s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 0.77 fF step
-XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=11 mult=11 ; 11-unit tap
+XA1S IN_S t1s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; input unit of bit 1
+XT1S t1s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; 10-unit tap, twice the LSB
 XB1S u1s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
-XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1.40 fF step
-XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5-unit tap
+XA2S IN_S t2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; input unit of bit 2
+XT2S t2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; 4-unit tap, about four times the LSB
 XB2S u2s FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit onto the feedback plate
 XK0S t0s G0 u0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1 kOhm against a 230 fF tap, gate at VDD
 XK1S t1s G1 u1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as bit 0
@@ -35,28 +36,29 @@ XK2S t2s G2 u2s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * gain trim T-networks, side D
 XA0D IN_D t0d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=25 mult=25 ; matches side S
+XT0D t0d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=24 mult=24 ; matches side S
 XB0D u0d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA1D IN_D t1d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=11 mult=11 ; matches side S
+XT1D t1d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=10 mult=10 ; matches side S
 XB1D u1d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XA2D IN_D t2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side S
+XT2D t2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
 XB2D u2d FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 XK0D t0d G0 u0d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK1D t1d G1 u1d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 
 * cross-coupled network
-* A fixed T-network (unit, 6-unit tap, unit, 1.25 fF) from each input to the other side's
-* feedback plate acts as negative feedback capacitance. It takes off three and a half trim
-* steps, so the untrimmed column lies midway between GAIN = 3 and 4 and the trim reaches
-* 3.5 steps either way.
+* A fixed T-network (unit, 2-unit tap, unit) from each input to the other side's feedback
+* plate acts as negative feedback capacitance. On the extracted array its tap node carries
+* about 17 fF to VSS besides the two units, and the network takes off about two fF, so the
+* untrimmed column lies near the middle of GAIN = 3 and 4. A 1-unit tap moves every code up
+* by 1.15%, so 2 units is the nearest.
 XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
-XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; 6-unit tap, tuned on the gain steps bench
+XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; 2-unit tap, tuned on the gain steps bench
 XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
 XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; matches side S
+XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; matches side S
 XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * tap reset and hold-down

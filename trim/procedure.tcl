@@ -7,9 +7,10 @@ namespace eval ::trim {
     variable gain_max 7
     variable gain_nominal 4
 
-    # Test-step gain of GAIN = 0 to 7 against 25 mV/fC, at tt on transistors (gain steps bench).
+    # Test-step gain of GAIN = 0 to 7 against 25 mV/fC, at tt on transistors with the drawn
+    # feedback array extracted (gain steps bench).
     # The steps are not equal, so the code is chosen from this table rather than from a step.
-    variable code_gain_pct {3.245 2.277 1.280 0.350 -0.281 -1.182 -2.113 -2.981}
+    variable code_gain_pct {2.867 1.971 1.054 0.198 -0.538 -1.374 -2.224 -3.030}
 }
 
 # Reads
