@@ -1,4 +1,5 @@
 # nowell-readout: column readout macro on SKY130
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/readout.toml
 SIGNOFF := signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -31,10 +31,10 @@ the largest, so Cf is 41.8 fF at code 4 instead of 40 fF. With the loop gain's
 
 Fix: a fixed T-network from each input to the other side's feedback plate
 acts as negative feedback capacitance. With a 3-unit tap it took 2.0 fF off,
-and the read bench gave -0.09% at code 4 (4-unit tap: -0.90%). The trim steps
-have since shrunk (below), and the cross tap is now 6 units, which puts the
-untrimmed test gain between GAIN = 3 and 4: +0.35 and -0.28% at tt (gain steps
-bench, schematic).
+and the read bench gave -0.09% at code 4 (4-unit tap: -0.90%). On the drawn
+array the tap is 2 units, because the extracted plates and wiring add feedback
+capacitance (below), and the untrimmed test gain lies between GAIN = 3 and 4:
++0.20 and -0.54% at tt (gain steps bench, array extracted).
 
 Operating points of the noise and stability benches
 ---------------------------------------------------
@@ -165,9 +165,14 @@ settle and stability benches at ff_hot on the schematic.
    gave 1.304 mV, 2.11 us and 66.7 deg at ff_hot (65.6 at ss_cold), with
    53.6 mV of headroom. Kept.
 
-With the OTA, CMFB and DAC extracted the sign-off run gives 1.304 mV at ff_hot,
-0.816 mV at ss_cold and 1.022 mV at tt, so the 1.0 mV stretch at tt is missed by
-2%. Power is 150.7 uW at tt with the bias current counted.
+With the OTA, CMFB, DAC and feedback array extracted the sign-off run gives
+1.226 mV at ff_hot, 0.787 mV at ss_cold and 0.974 mV at tt, which meets the
+1.0 mV stretch at tt. That is only because the extracted array lowers the
+charge gain to 23.1 mV/fC (next section). Referred to the input the extracted
+column has 0.042 fC rms at tt, slightly more than the schematic's 0.041 fC
+(1.040 mV at 25.4 mV/fC, noise bench at tt with every block from its
+schematic; 1.329 mV at ff_hot), so at 25 mV/fC the stretch would still be
+missed by about 4%. Power is 150.7 uW at tt with the bias current counted.
 
 The bootstrapped gate held by 100 GOhm in the stability bench
 -------------------------------------------------------------
@@ -197,13 +202,65 @@ Gain steps not binary on transistors
 
 Taps of 26, 12 and 5 units (binary on paper) gave steps of 0.93 to 0.80% with
 0.63% between GAIN = 3 and 4, and a spread of columns from -3.5 to +3.5%
-trimmed within 0.48% at best (gain steps bench at tt). Two effects add: the
-gain falls as 1/Cf, so a fixed step in Cf is a smaller step in gain at the
-higher codes, and the switch junctions add about 0.3 units to every tap node,
-which matters more for the small taps. A model fitted to those eight reads
-chose taps of 25, 11 and 5 units; on transistors they give 0.63 to 1.00%
-steps, 6.2% in all, and every column from -3.5 to +3.5% (0.1% steps) trims
-within 0.457% (procedure test with the measured steps).
+trimmed within 0.48% at best (gain steps bench at tt, schematic). Two effects
+add: the gain falls as 1/Cf, so a fixed step in Cf is a smaller step in gain
+at the higher codes, and the switch junctions add about 0.3 units to every tap
+node, which matters more for the small taps. A model fitted to those eight
+reads chose taps of 25, 11 and 5 units, which on the schematic gave 0.63 to
+1.00% steps, 6.2% in all, and trimmed every column from -3.5 to +3.5% within
+0.457% (procedure test with the measured steps).
+
+Gain steps of the drawn array
+-----------------------------
+
+Extracted, the drawn array with those taps gave -7.7% of pixel gain and a trim
+span of only 5.24%. The tap nodes carry 0.7 to 3.6 fF per unit to VSS, and
+the feedback plates see 3.0 fF from their own inputs. Ten sets of taps were
+drawn, extracted and read on the gain steps bench at tt (each a full layout,
+LVS clean). Each entry gives the taps of bits 0, 1, 2 and the cross network,
+the span, the largest step, and the worst residual of the procedure test over
+columns from -3.5 to +3.5% of the typical:
+
+============  ===========  ============  ==============
+taps          span         largest step  worst residual
+============  ===========  ============  ==============
+23 10 3 2     6.39%        1.20%         0.81%
+24 10 4 2     5.90%        0.92%         0.73%
+24 11 4 2     5.79%        0.90%         0.72%
+25 11 4 2     5.76%        0.88%         0.72%
+23 10 4 2     5.92%        0.93%         0.74%
+24 10 4 1     6.03%        0.93%         1.41%
+24 11 4 3     5.71%        0.88%         1.40%
+23 11 4 2     5.82%        0.93%         0.72%
+22 10 4 2     5.96%        0.96%         0.74%
+21 11 4 2     5.88%        1.00%         0.73%
+============  ===========  ============  ==============
+
+The trim needs +3.14% at GAIN = 0 for a column 3.5% low, but with a 2-unit
+cross tap GAIN = 0 reads +2.87% whatever the other taps are, and a 1-unit tap
+moves every code up by 1.15%. Steps under 0.94% shrink by about 10% from
+GAIN = 0 to 7 (the 1/Cf effect), so seven of them cover 5.9 to 6.0%, not the
+6.07% needed. We kept 24, 10, 4 and 2 (+2.87 to -3.03%, steps 0.74 to 0.92%):
+columns 3.5, 3.4 and 3.3% low keep 0.73, 0.63 and 0.53%, every other column
+within 0.47%. The procedure test stays in as a listed miss. A finer cross
+network (two input units on a 6-unit tap, about +0.3% on every code by an
+estimate from the extracted capacitances) would close it and needs new wiring
+in the array.
+
+Extracted MIM plates read 5.5% large
+------------------------------------
+
+With the drawn array the pixel read at tt is -7.28% (read bench, sign-off
+run), over function_tt's 3.5%, while the test gain is -0.54%. Magic extracts
+0.548 fF between the two plates of the kit's 10 fF MIM unit even when the unit
+is drawn alone by the kit's generator: the metal4 over the capm contact is
+counted against the metal3 plate, although the capm between them is at the
+metal4's potential. Every unit then reads 5.5% large. The test gain is a ratio
+of units and does not move, but the pixel gain, against a fixed charge, drops
+by that much. The read bench's deck from the same run, with 0.548 fF taken off
+the extracted coupling between the plates of each of the array's 108 units,
+gives -2.40%. The row is listed as a tool limitation, and the design is tuned
+to what is extracted.
 
 Device stress at the DAC plates and the booster
 -----------------------------------------------
