@@ -297,11 +297,36 @@ when the row select opens at 5.6 us, and the pixel keeps that. A restore of the
 line between PH_SHS and the row select's fall would cure it, but it changes the
 read sequence, so the row stays open.
 
-Drawn DAC below the step at ss_cold
------------------------------------
+Drawn DAC below the step
+------------------------
 
-The drawn DAC's bridge nodes carry about 37 and 9 fF of wiring, which takes
-2.5% off the step (60.41 mV of span at tt against 62.02 on the schematic). At
-1.80 V the locked span holds at every corner, but the project rows at the
-corner's own supply now read 3.69 mV and 57.6 mV at ss_cold, under 3.76 and
-58.28. The rows stay open.
+The drawn DAC's bridge nodes carry about 37 fF (first node) and 9 fF (second
+node) of wiring, which took 2.5% off the step. Once the feedback array was
+drawn too, its larger extracted capacitance took about 6% more, and the dac
+bench gave 3.51, 3.63 and 3.70 mV for the low step at ss_cold, tt and ff_hot,
+with spans of 54.7, 56.5 and 58.0 mV, under 3.76 and 58.28. A DAC-only bench
+(tt, inputs on 1 nF) with each group of strays taken out of the extracted
+netlist showed that the second node's capacitance to VSS costs 10%, the first
+node's 2.2% and the coupling between the two first nodes 1.5%. About 3.8 fF of
+the second node's 7.3 fF is the g units' own plate fringe, which no wiring
+change removes. Attempts, dac bench at ss_cold unless said:
+
+1. The coupling unit turned over, so that n2 is its top plate and its metal3
+   stays on n1: 1.2 fF came off n2, but n1 gained 0.9 fF and the n1 to n2
+   stray fell, so the step was unchanged (3.52 mV).
+2. The two first-node rails spread 1 to 2 um apart: at most +0.2% on the
+   DAC-only bench. Dropped.
+3. Four units from n2 to VSS instead of five, with 4 units from n1 to VSS to
+   hold the span: +3.25% on the DAC-only bench from an edited netlist. It needs
+   a ninth array row and was not drawn.
+4. Attempt 1 with the coupling unit drawn 4% wide (2.18 by 2.09 um): +3.6% on
+   the step. The dac bench gives 3.63, 3.77 and 3.84 mV for the low step at
+   ss_cold, tt and ff_hot, and spans of 56.4, 58.3 and 59.9 mV. Kept.
+
+The offset_dac configuration, which simulates the drawn DAC with the feedback
+array from its schematic, then reads a span of 64.1 mV at 1.80 V against its
+locked 65.72 mV, so the DAC cannot grow by the 3.5% that ss_cold still needs.
+The two configurations differ by the MIM plate coupling that extraction adds to
+every drawn unit (see above): it is in the DAC's units in both, but in the
+feedback capacitance only in the readout configuration. The rows at ss_cold
+(and the high step at tt, 3.745 mV) stay open.

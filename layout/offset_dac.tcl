@@ -70,7 +70,7 @@ proc slot {row column} {
 }
 
 proc top_net {token} {
-    return [expr {[string index $token 1] in {g i} ? "n2" : "n1"}]
+    return [expr {[string index $token 1] in {c g i} ? "n2" : "n1"}]
 }
 
 # Grid
@@ -84,6 +84,10 @@ set column_x {-5.5 0 6.5 12.0 17.5 23.0 29.05 34.55 40.05 45.55 52.05 57.55}
 set pitch_y 3.7
 set rail_gap 2.4
 set wide_channel 0.8
+
+# The coupling units (n1 to n2) are drawn 4% wider than the others and grow toward the ring.
+# That gives back the 3% the bridge wiring takes off the step, which no whole unit can do.
+set coupling_width 2.18
 
 proc column_x {column} {
     global column_x
@@ -121,11 +125,14 @@ proc row_y {row} {
 # Unit footprint from the capacitor's lower left, unmirrored: m3 plate -0.2 to 3.75 by -0.2
 # to 2.29, top plate pad 0.195 to 1.895 square, bottom plate strip on m4 3.25 to 3.73 by
 # -0.14 to 2.23.
-proc unit {name column row} {
+proc unit {name column row {width 2.09}} {
     set y [expr {[row_y $row] - 0.2}]
     set x [expr {min([at $column -0.2], [at $column 3.75])}]
+    if {![mirrored $column]} {
+        set x [expr {$x - ($width - 2.09)}]
+    }
     area $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 2.09 l 2.09
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l 2.09
     if {[mirrored $column]} {
         select cell $name
         sideways
@@ -147,7 +154,8 @@ proc tie {column row} {
 # Units
 for {set row 0} {$row < 8} {incr row} {
     for {set column 0} {$column < 10} {incr column} {
-        unit U_${row}_$column $column $row
+        set width [expr {[string index [slot $row $column] 1] eq "c" ? $coupling_width : 2.09}]
+        unit U_${row}_$column $column $row $width
         if {[slot $row $column] eq "X"} {
             tie $column $row
         }
@@ -259,6 +267,7 @@ for {set column 0} {$column < 10} {incr column} {
             strap $column $row
         }
     }
+    if {[top_net [slot 7 $column]] ne "n1"} continue
     set y [expr {[row_y 7] + 1.8}]
     if {[string index [slot 7 $column] 0] eq "S"} {
         rect m4 [at $column 0.745] $y [at $column 1.345] [expr {$n1s_rail + 0.2}]
@@ -269,8 +278,8 @@ for {set column 0} {$column < 10} {incr column} {
 }
 
 # Attenuator columns
-# The n2 jog runs in the channel under the coupling unit, from the top plate of the unit below
-# to the coupling unit's bottom strip, and on out through the ring to the reset switch.
+# The n2 jog leaves the strap under the coupling unit, whose top plate is n2, and runs in the
+# channel out through the ring to the reset switch.
 # A VSS shield on m3 and m4 fills the gap between each attenuator and the binary plates, so
 # neither the input nor n2 sees a plate or n1 from the side.
 set jog [expr {([row_y 6] + [row_y 7] + 2.09) / 2}]
@@ -291,10 +300,13 @@ foreach column {0 9} {
         rect m3 [at $column 3.7] [expr {$y + 0.2}] $shield [expr {$y + 1.9}]
     }
 
-    rect m4 [at $column 0.745] [expr {[row_y 6] + 1.8}] [at $column 1.345] [expr {$jog + 0.2}]
-    rect m4 [at $column 3.25] [expr {$jog - 0.2}] [at $column 3.73] [expr {[row_y 7] - 0.1}]
-    rect m4 $switch_x($column) [expr {$jog - 0.2}] [at $column 3.73] [expr {$jog + 0.2}]
+    rect m4 $switch_x($column) [expr {$jog - 0.2}] [at $column 1.045] [expr {$jog + 0.2}]
 }
+
+# coupling units' bottom strips up to their own n1 rail
+rect m4 [at 0 3.25] [expr {[row_y 7] + 2.0}] [at 0 3.73] [expr {$n1s_rail + 0.2}]
+rect m4 [at 9 3.25] [expr {[row_y 7] + 2.0}] [at 9 3.73] [expr {$n1d_rail + 0.225}]
+cut v3 [at 9 3.49] $n1d_rail
 
 # n1 rails, each out through the ring to its switch
 rect m3 [at 2 0.745] [expr {$n1d_rail - 0.2}] $switch_x(9) [expr {$n1d_rail + 0.2}]

@@ -9,8 +9,11 @@ XB3S n1s PS3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8 ; 8 units
 XB4S n1s PS4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16 ; 16 units
 
 * side S, second node and coupling into the input
-* 31.9 units on the first node and 7 on the second give 0.081 fC per code at 1.80 V.
-XC1S n1s n2s sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
+* With 31.9 units on the first node and 7 on the second, a code is worth 0.081 fC at 1.80 V.
+* The coupling unit is drawn 4% wide to make up for the wiring on both bridge nodes, so this
+* netlist gives 0.083 fC per code and the extracted array 0.081 fC. Its top plate is n2, which
+* keeps its bottom plate's m3 on n1, where it costs less.
+XC1S n2s n1s sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.09 ; 1.04 units, trims the step
 XG2S n2s VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; 5 units
 XC2S n2s IN_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; 1 unit
 
@@ -20,7 +23,7 @@ XB1D n1d PD1 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; matches side 
 XB2D n1d PD2 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4 ; matches side S
 XB3D n1d PD3 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8 ; matches side S
 XB4D n1d PD4 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=16 mult=16 ; matches side S
-XC1D n1d n2d sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
+XC1D n2d n1d sky130_fd_pr__cap_mim_m3_1 w=2.18 l=2.09 ; matches side S
 XG2D n2d VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=5 mult=5 ; matches side S
 XC2D n2d IN_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
