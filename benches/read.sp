@@ -39,7 +39,7 @@ meas tran r8 find vout at=79u
 
 * pixel lag of the 40 fC row, taken as ROW starts to fall and before its feedthrough
 let pixlag = v(LINE_S) - v(PD_S)
-meas tran lagv find pixlag at=35.599u
+meas tran lagv find pixlag at=40.399u
 
 * supply power over the third row, with the bias current that the column takes from VDD
 let psup = v(vddc) * (i(v.xh.vbias_meter) - i(VDDC))

@@ -12,7 +12,7 @@ VAMP ph_amp 0 DC 0 PULSE(0 {vdd} 0.55u 2n 2n 9.398u 10u)
 VSHR ph_shr 0 DC 0 PULSE(0 {vdd} 0.6u 2n 2n 1.798u 10u)
 VSHS ph_shs 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 2.998u 10u)
 VINJ ph_inj 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 7.698u 10u)
-VROW row 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 3.098u 10u)
+VROW row 0 DC 0 PULSE(0 {vdd} 2.5u 2n 2n 7.898u 10u)
 R1 ph_rst PH_RST 1k
 R2 ph_amp PH_AMP 1k
 R3 ph_shr PH_SHR 1k

@@ -290,12 +290,64 @@ from the line when reset begins. The row stays open.
 Over-range read leaves charge on the pixel
 ------------------------------------------
 
-A dark read after an 80 fC read is 0.81 mV off at tt but 5.70 mV at ff_hot,
-over the 5 mV of 0.5% of full scale (read bench, sign-off run). At cap low the
-80 fC needs 2.4 V of swing on Cf; both outputs rail, the line is left 35 mV low
-when the row select opens at 5.6 us, and the pixel keeps that. A restore of the
-line between PH_SHS and the row select's fall would cure it, but it changes the
-read sequence, so the row stays open.
+A dark read after an 80 fC read was 0.81 mV off at tt but 5.70 mV at ff_hot,
+over the 5 mV of 0.5% of full scale (read bench, sign-off run with the OTA, CMFB
+and DAC extracted). At cap low the over-range pixel draws more charge than Cf
+can take. Both outputs rail, and the lines keep the rest. The common part cancels
+between the two pixels, but the difference does not: when the row selects
+opened at 5.6 us, LINE_S was 4.5 mV below LINE_D and the pixel kept that
+(0.23 fC, 7.3 mV at the next read, read bench at ff_hot on the schematic).
+Once the feedback array was simulated extracted, its fixed wiring across Cf
+took about 10% off the gain, and the figure at ff_hot fell to 2.27 mV. We
+still fixed the cause, because a gain retune brings the swing back.
+
+Every attempt below was run with ``signoff sim signoff/readout.toml read``, with
+the four drawn blocks extracted unless the entry says schematic. The normal
+read at tt before any change gave gain_error_pct -7.28, offset_mv 1.33,
+lag_pct 0.0028 and power_uw 150.70.
+
+1. Row selects held until 0.3 us into the next row's reset (phases fixture,
+   and the copies of it in the noise and stability benches). The auto-zero
+   loop then brings both lines to the same level before the photodiodes are
+   let go. overrange_dark_mv 0.003 at ff_hot (7.29 to 0.017 on the
+   schematic), 0.019 at tt and 0.008 at ss_cold. The normal read at tt gave
+   -7.28%, 1.37 mV, 0.0007% and 150.70 uW. Settling went from 2.051 to
+   2.062 us at ff_hot and from 1.720 to 1.726 us at tt, and the phase margin
+   at ff_hot stayed at 65.03 deg. The reset loop is not the worst case with a
+   pixel attached (65.46 deg with ROW high in the reset state). Noise at ff_hot
+   went from 1.2256 to 1.2255 mV. The parasitic samples at ff_hot went from
+   0.28 to 0.55 mV down to 0.04 to 0.09 mV, because a line current between
+   the samples no longer stays on the photodiode. Stress at ff_hot went from
+   2.040 to 2.039 V (still open, see above), startup at ff_hot from -0.72 to
+   -0.24 mV, and INL at ff_hot from 0.0096 to 0.0129%.
+2. The sequence kept, and a transmission gate (1/0.15 devices) across the two
+   lines, closed from PH_SHS's fall until PH_INJ falls in the next reset and
+   decoded in the column from those two pins. overrange_dark_mv -0.036 at
+   ff_hot (0.043 on the schematic) and -0.002 at tt. The normal read at tt
+   gave -7.28%, 1.34 mV, 0.0007% and 150.71 uW, and stress at ff_hot was
+   2.037 V. It works, but it costs ten devices on the amplifier's inputs and
+   leaves the OTA without differential feedback for 4.5 us of every row, so
+   its outputs drift. Dropped in favour of the phase change.
+3. As 1, with the selects falling 0.1 us into the reset. The outputs are
+   still slewing back from the last row, so every read moved, not only the
+   over-range one: offset 1.33 to -8.43 mV, first_read_mv 10.0, lag_pct 1.06
+   and overrange_dark_mv -118.9 at tt (-212.8 at ff_hot). At 0.2 us the
+   normal read was right again, but overrange_dark_mv was 17.97 at ff_hot
+   (-0.24 at ss_cold). After an over-range read the auto-zero switch puts a
+   423 mV difference onto the lines, and the loop needs about 0.25 us at
+   ff_hot to bring it within 0.1 mV.
+4. As 1, with the selects falling 0.4 us into the reset, which leaves 0.15 us
+   beyond that recovery and 0.1 us for the loop to take up the select's own
+   edge before PH_RST falls. Kept. overrange_dark_mv -0.003 at ff_hot, 0.012
+   at tt and 0.012 at ss_cold (0.002 at ff_hot on the schematic). The normal
+   read at tt gave -7.28%, 1.37 mV, 0.0005% and 150.70 uW. At ff_hot settling
+   was 2.062 us (1.726 us at tt), phase margin 65.03 deg, noise 1.2255 mV,
+   parasitic samples 0.05 to 0.10 mV, stress 2.040 V, startup -0.25 mV and
+   INL 0.0126%.
+
+The read sequence therefore asks the sensor's timing to keep a row select
+closed until 0.4 us after PH_RST rises in the next row. The next row's select
+still rises at 2.5 us, so two selects never overlap.
 
 Drawn DAC below the step
 ------------------------
