@@ -32,9 +32,10 @@ the largest, so Cf is 41.8 fF at code 4 instead of 40 fF. With the loop gain's
 Fix: a fixed T-network from each input to the other side's feedback plate
 acts as negative feedback capacitance. With a 3-unit tap it took 2.0 fF off,
 and the read bench gave -0.09% at code 4 (4-unit tap: -0.90%). On the drawn
-array the tap is 2 units, because the extracted plates and wiring add feedback
-capacitance (below), and the untrimmed test gain lies between GAIN = 3 and 4:
-+0.20 and -0.54% at tt (gain steps bench, array extracted).
+array the network has two input units on a 6-unit tap, because the extracted
+plates and wiring add feedback capacitance (below), and the untrimmed test gain
+lies between GAIN = 3 and 4: +0.31 and -0.43% at tt (gain steps bench, array
+extracted).
 
 Operating points of the noise and stability benches
 ---------------------------------------------------
@@ -240,12 +241,27 @@ The trim needs +3.14% at GAIN = 0 for a column 3.5% low, but with a 2-unit
 cross tap GAIN = 0 reads +2.87% whatever the other taps are, and a 1-unit tap
 moves every code up by 1.15%. Steps under 0.94% shrink by about 10% from
 GAIN = 0 to 7 (the 1/Cf effect), so seven of them cover 5.9 to 6.0%, not the
-6.07% needed. We kept 24, 10, 4 and 2 (+2.87 to -3.03%, steps 0.74 to 0.92%):
-columns 3.5, 3.4 and 3.3% low keep 0.73, 0.63 and 0.53%, every other column
-within 0.47%. The procedure test stays in as a listed miss. A finer cross
-network (two input units on a 6-unit tap, about +0.3% on every code by an
-estimate from the extracted capacitances) would close it and needs new wiring
-in the array.
+6.07% needed.
+
+Two more attempts gave the cross network two input units, so that one tap unit
+moves every code by about 0.4% (taps 24, 10 and 4, ``make gain-steps``):
+
+1. Two input units on a 6-unit tap: every code 0.11% higher (+2.98 to
+   -2.93%), steps unchanged, worst residual 0.63%. Kept.
+2. The same on a 5-unit tap: every code 0.53% higher, worst residual 0.86%
+   (a column 3.5% high).
+
+A shift of every code cannot close the gap. GAIN = 0 must rise by 0.27% while
+GAIN = 7 may rise by only 0.10%, so the span itself must grow, and the weak
+step is the one from GAIN = 3 to 4 (0.74% against about 0.88%), where bit 2
+is 5 to 9% too weak. A fit of the eight reads, which reproduces them within
+0.01%, needs bit 2 up by 5 to 9%, bit 0 up by 4% and bit 1 up by 3.5% at
+once, with the cross network within +/- 0.04%. Whole units cannot reach that,
+and the array has no free slot for a finer bit 2. With the kept design columns
+3.5 and 3.4% low keep 0.63 and 0.52%, a column 3.5% high keeps 0.470%, and
+every other column within 0.47%. The procedure test stays in as a listed
+miss. Closing it needs a finer bit 2 (more units, more area) or a fourth
+trim bit.
 
 Extracted MIM plates read 5.5% large
 ------------------------------------

@@ -4,7 +4,7 @@
 set t0_tap 24
 set t1_tap 10
 set t2_tap 4
-set cross_tap 2
+set cross_tap 6
 
 set pitch_x 5.6
 set pitch_y 6.0
@@ -18,7 +18,7 @@ set core {
     {t0s t0d t0s t0d t0s t0d t0d t0s t0d t0s t0d t0s}
     {t0s t0d txs txd txs txd txd txs txd txs t0d t0s}
     {t0s t0d txs txd b0s b0d bxd bxs txd txs t0d t0s}
-    {t0s t0d txs txd a0s a0d axd axs txd txs t0d t0s}
+    {t0s t0d txs txd a0s a0d axd axs axd axs t0d t0s}
     {t0s t0d t1s t1d cfs cfd cfd cfs t1d t1s t0d t0s}
     {t0s t0d t1s t1d cts ctd ctd cts t1d t1s t0d t0s}
     {t0s t0d t1s t1d cfs cfd cfd cfs t1d t1s t0d t0s}
@@ -34,7 +34,7 @@ set surplus {
     t0 {{0 7} {0 4} {0 9} {0 2} {10 0}}
     t1 {{4 9} {4 2} {5 9} {5 2}}
     t2 {{10 7} {8 7}}
-    tx {{3 9} {3 2} {2 9} {2 2} {1 9} {1 2} {1 4}}
+    tx {{3 2} {2 9} {2 2} {1 9} {1 2} {1 4}}
 }
 proc twin {c} { return [expr {$c < 6 ? $c + 1 : $c - 1}] }
 foreach {tap count} [list t0 $t0_tap t1 $t1_tap t2 $t2_tap tx $cross_tap] {
@@ -267,6 +267,18 @@ foreach {net c1 c2 which} {IN_S 4 7 U IN_D 5 6 L} {
     set in_label($net) [list [expr {($x1 + $x2) / 2.0}] $y]
 }
 
+# The second cross input unit of each side sits in row 3 beside the first, off the input
+# straps, so its top plate drops into the channel and the input link is carried over to it.
+foreach {net c which} {IN_S 9 U IN_D 8 L} {
+    set y [level 3 $which]
+    set x [lane $c]
+    vwire m4 $x [expr {[ry 3] - $plate_half + 0.2}] $y 0.5
+    square m4 $x $y 0.25
+    contact via3 $x $y
+    set start [expr {$net eq "IN_S" ? [lane 7] : [lane 6]}]
+    hwire m3 $y [expr {$start + 0.2}] [expr {$x + 0.2}] 0.4
+}
+
 # t0: row 0 rises into the channel under the top ring
 foreach c {0 2 4 7 9 11} { lassign [tap_drop t0s $c 0 up U] t0s_x($c) }
 hwire m2 [level -1 U] $t0s_x(0) $t0s_x(11)
@@ -356,6 +368,12 @@ via1 $x $xs_level
 lassign [tie_down 6 3 0.7] x y
 vwire m1 $x $y $xd_level
 via1 $x $xd_level
+lassign [tie_down 9 3 0.7] x y
+vwire m1 $x $y $xs_level
+via1 $x $xs_level
+lassign [tie_down 8 3 0.7] x y
+vwire m1 $x $y $xd_level
+via1 $x $xd_level
 set xs_spine [expr {[cx 11] + 0.7}]
 set xd_spine [expr {[cx 1] + 0.7}]
 # each link starts at the outermost cross tap that is left
@@ -363,7 +381,7 @@ set xs_start [expr {[cx 7] + 0.7}]
 foreach c {2 4 7 9} {
     if {[lindex $core 1 $c] eq "txs"} { set xs_start [expr {min($xs_start, [lane $c] + 0.45)}] }
 }
-set xd_end [expr {[cx 6] + 0.7}]
+set xd_end [expr {[cx 8] + 0.7}]
 foreach c {3 5 6 8} {
     if {[lindex $core 1 $c] eq "txd"} { set xd_end [expr {max($xd_end, [lane $c] + 0.45)}] }
 }

@@ -49,16 +49,15 @@ XK1D t1d G1 u1d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XK2D t2d G2 u2d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches side S
 
 * cross-coupled network
-* A fixed T-network (unit, 2-unit tap, unit) from each input to the other side's feedback
-* plate acts as negative feedback capacitance. On the extracted array its tap node carries
-* about 17 fF to VSS besides the two units, and the network takes off about two fF, so the
-* untrimmed column lies near the middle of GAIN = 3 and 4. A 1-unit tap moves every code up
-* by 1.15%, so 2 units is the nearest.
-XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
-XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; 2-unit tap, tuned on the gain steps bench
+* A fixed T-network (two input units, 6-unit tap, one unit) from each input to the other
+* side's feedback plate acts as negative feedback capacitance. It puts the untrimmed column
+* between GAIN = 3 and 4. On the extracted array its tap node carries about 24 fF to VSS
+* besides its units; one tap unit moves every code by about 0.4%.
+XAXS IN_S xs sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; two input units, so a tap unit is a finer step
+XTXS xs VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; tap tuned on the gain steps bench
 XBXS xs FB_D sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; unit of the cross network
-XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
-XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; matches side S
+XAXD IN_D xd sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2 ; matches side S
+XTXD xd VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=6 mult=6 ; matches side S
 XBXD xd FB_S sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 ; matches side S
 
 * tap reset and hold-down
