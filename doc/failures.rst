@@ -257,9 +257,9 @@ step is the one from GAIN = 3 to 4 (0.74% against about 0.88%), where bit 2
 is 5 to 9% too weak. A fit of the eight reads, which reproduces them within
 0.01%, needs bit 2 up by 5 to 9%, bit 0 up by 4% and bit 1 up by 3.5% at
 once, with the cross network within +/- 0.04%. Whole units cannot reach that,
-and the array has no free slot for a finer bit 2. With the kept design columns
-3.5 and 3.4% low keep 0.63 and 0.52%, a column 3.5% high keeps 0.470%, and
-every other column within 0.47%. The procedure test stays in as a listed
+and the array has no free slot for a finer bit 2. With the kept design and
+the final read sequence (``make gain-steps``: +2.97 to -2.93%) columns 3.5 and
+3.4% low keep 0.63 and 0.53%, and every other column trims within 0.47%. The procedure test stays in as a listed
 miss. Closing it needs a finer bit 2 (more units, more area) or a fourth
 trim bit.
 
@@ -392,8 +392,9 @@ change removes. Attempts, dac bench at ss_cold unless said:
    ss_cold, tt and ff_hot, and spans of 56.4, 58.3 and 59.9 mV. Kept.
 
 The offset_dac configuration, which simulates the drawn DAC with the feedback
-array from its schematic, then reads a span of 64.1 mV at 1.80 V against its
-locked 65.72 mV, so the DAC cannot grow by the 3.5% that ss_cold still needs.
+array from its schematic, then reads a span of up to 63.8 mV at 1.80 V against
+its locked 65.72 mV (``signoff run signoff/offset_dac.toml``), so the DAC cannot
+grow by the 3.5% that ss_cold still needs.
 The two configurations differ by the MIM plate coupling that extraction adds to
 every drawn unit (see above): it is in the DAC's units in both, but in the
 feedback capacitance only in the readout configuration. The rows at ss_cold

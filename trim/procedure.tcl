@@ -10,7 +10,7 @@ namespace eval ::trim {
     # Test-step gain of GAIN = 0 to 7 against 25 mV/fC, at tt on transistors with the drawn
     # feedback array extracted (gain steps bench).
     # The steps are not equal, so the code is chosen from this table rather than from a step.
-    variable code_gain_pct {2.977 2.082 1.163 0.307 -0.433 -1.269 -2.121 -2.927}
+    variable code_gain_pct {2.971 2.082 1.163 0.307 -0.433 -1.270 -2.122 -2.928}
 }
 
 # Reads

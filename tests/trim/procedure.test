@@ -86,14 +86,14 @@ test procedure-better-tie "a tie goes to the lower code, in either order" -body 
 test procedure-report "every figure printed as name = number" -body {
     ::trim::format_figures [::synthetic::run [::synthetic::column 10.0 4.0 2.0 1.80]]
 } -result [join {
-    "offset_mv = 0.0000" "gain_error_pct = 0.2708" "offset_untrimmed_mv = 12.0000"
+    "offset_mv = 0.0000" "gain_error_pct = 0.2697" "offset_untrimmed_mv = 12.0000"
     "gain_untrimmed_pct = 2.0000" "ofs_code = 13" "gain_code = 6" "dac_step_mv = 4.0000"
-    "dac_span_mv = 62.0000" "gain_low_pct = 0.2708" "gain_high_pct = -0.5549"} \n]
+    "dac_span_mv = 62.0000" "gain_low_pct = 0.2697" "gain_high_pct = -0.5560"} \n]
 
 # Spread of columns about the typical one, on the code gains measured at tt on transistors
 # (gain steps bench, drawn feedback array extracted): every column within 3.5% of the typical
 # must trim within 0.47%. The result is the worst residual and the columns over 0.47%.
-set measured_gains {2.97735 2.08228 1.16303 0.307149 -0.432748 -1.26936 -2.12139 -2.92748}
+set measured_gains {2.97141 2.08187 1.16289 0.306963 -0.432916 -1.26952 -2.12158 -2.92789}
 
 test procedure-spread-worst "columns from -3.5% to +3.5% about the typical, in 0.1% steps, trim within 0.47%" -body {
     set worst 0.0
@@ -117,4 +117,4 @@ test procedure-spread-typical "the typical column, -0.43% at GAIN = 4 and +0.31%
     set result [::synthetic::run [::synthetic::spread 2.0 4.0 0.0 1.80 $measured_gains]]
     list [dict get $result gain_code] [::synthetic::fixed [dict get $result gain_low_pct]] \
         [::synthetic::fixed [dict get $result gain_high_pct]]
-} -result {3 0.3071 -0.4327}
+} -result {3 0.3070 -0.4329}
