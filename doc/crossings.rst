@@ -45,7 +45,7 @@ headroom               min_margin_mv                53.6             55.5       
 Every block works at both crossings. The differential loop keeps 61.8 deg at
 slow and cold with cap low, the lowest margin of any run (64.5 deg at ss_cold
 with cap high). The worst device voltage at slow and cold,
-1.944 V, is the booster's xcontrol_off (|Vds|), 6 mV inside the row.
+1.944 V, is the booster's xcontrol_off (``|Vds|``), 6 mV inside the row.
 
 The DAC misses its step and span at both, as it does at ss_cold: at 1.71 V
 the step follows the supply, and the drawn bridge and feedback array take

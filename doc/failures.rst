@@ -167,13 +167,14 @@ settle and stability benches at ff_hot on the schematic.
    53.6 mV of headroom. Kept.
 
 With the OTA, CMFB, DAC and feedback array extracted the sign-off run gives
-1.226 mV at ff_hot, 0.787 mV at ss_cold and 0.974 mV at tt, which meets the
+1.231 mV at ff_hot, 0.790 mV at ss_cold and 0.978 mV at tt, which meets the
 1.0 mV stretch at tt. That is only because the extracted array lowers the
-charge gain to 23.1 mV/fC (next section). Referred to the input the extracted
-column has 0.042 fC rms at tt, slightly more than the schematic's 0.041 fC
-(1.040 mV at 25.4 mV/fC, noise bench at tt with every block from its
-schematic; 1.329 mV at ff_hot), so at 25 mV/fC the stretch would still be
-missed by about 4%. Power is 150.7 uW at tt with the bias current counted.
+charge gain to 23.2 mV/fC (see "Extracted MIM plates read 5.5% large").
+Referred to the input the extracted column has 0.042 fC rms at tt, slightly
+more than the schematic's 0.041 fC (1.037 mV at 25.3 mV/fC, noise bench at tt
+with every block from its schematic; 1.325 mV at ff_hot), so at 25 mV/fC the
+stretch would be missed by about 5%. Power is 150.7 uW at tt with the bias
+current counted.
 
 The bootstrapped gate held by 100 GOhm in the stability bench
 -------------------------------------------------------------
@@ -266,23 +267,23 @@ trim bit.
 Extracted MIM plates read 5.5% large
 ------------------------------------
 
-With the drawn array the pixel read at tt is -7.28% (read bench, sign-off
-run), over function_tt's 3.5%, while the test gain is -0.54%. Magic extracts
-0.548 fF between the two plates of the kit's 10 fF MIM unit even when the unit
-is drawn alone by the kit's generator: the metal4 over the capm contact is
-counted against the metal3 plate, although the capm between them is at the
-metal4's potential. Every unit then reads 5.5% large. The test gain is a ratio
-of units and does not move, but the pixel gain, against a fixed charge, drops
-by that much. The read bench's deck from the same run, with 0.548 fF taken off
-the extracted coupling between the plates of each of the array's 108 units,
-gives -2.40%. The row is listed as a tool limitation, and the design is tuned
-to what is extracted.
+With the drawn array the pixel read at tt is -7.18% (read bench, sign-off
+run), over function_tt's 3.5%, while the test gain at GAIN = 4 is -0.43%.
+Magic extracts 0.548 fF between the two plates of the kit's 10 fF MIM unit even
+when the unit is drawn alone by the kit's generator: the metal4 over the capm
+contact is counted against the metal3 plate, although the capm between them is
+at the metal4's potential. Every unit then reads 5.5% large. The test gain is a
+ratio of units and does not move, but the pixel gain, against a fixed charge,
+drops by that much. The read bench's deck from the same run, with 0.548 fF
+taken off the extracted coupling between the plates of each of the array's 118
+units, gives -2.28% (+1.25% with the whole column from schematics). The row is
+listed as a tool limitation, and the design is tuned to what is extracted.
 
 Device stress at the DAC plates and the booster
 -----------------------------------------------
 
 The first stress run at tt gave 2.37 V across the driver of a DAC plate that
-stays at VDD (XPBD4 |Vgd|): when the stepped plates return at PH_INJ's fall,
+stays at VDD (XPBD4 ``|Vgd|``): when the stepped plates return at PH_INJ's fall,
 the bridge node rises by up to 0.85 V within a nanosecond and drags the still
 plates above VDD through their 160 fF. Attempts, all on the stress bench:
 
