@@ -120,9 +120,11 @@ to +5.2 mV at ss_cold. Fix: the OTA at its 30 uA budget (tail 25 uA, folding
 sources 15 uA a side), a 96/0.45 input pair, input cascodes that keep the
 input drains off the folding nodes, and L 4 sinks; A0 rose from 79 to 88 dB.
 lag_pct was then 0.016, 0.019 and 0.034 at tt, ss_cold and ff_hot. With the
-row selects held to 5.6 us and the present OTA it is 0.0026, 0.0036 and 0.0017%
-(read bench in the sign-off run, OTA, CMFB and DAC extracted), and the
-parasitic samples lie within -0.11 to +0.34 mV.
+row selects held to 5.6 us and the present OTA it was 0.0026, 0.0036 and
+0.0017% (read bench in the sign-off run, OTA, CMFB and DAC extracted). With the
+selects held into the next row's reset and the feedback array drawn too, it is
+0.0004, -0.0001 and -0.0002%, and the parasitic samples lie within 0.02 to
+0.09 mV.
 
 Noise over its limit at ff_hot
 ------------------------------
