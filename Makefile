@@ -33,7 +33,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(DRAWN:%=build/layout/%.gds) doc/figures
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }

@@ -246,6 +246,13 @@ proc tie {c r dx {dy 0.0}} {
     return [list $x [expr {$y + 0.3}] $x [expr {$y - 0.3}]]
 }
 
+# a bottom plate tied down to metal1, which rises to a link at height y
+proc rise {c r y} {
+    lassign [tie_down $c $r 0.7] x y1
+    vwire m1 $x $y1 $y
+    via1 $x $y
+}
+
 proc tie_down {c r dx {dy 0.0}} {
     lassign [tie $c $r $dx $dy] x2 y2 x1 y1
     via1 $x1 $y1
@@ -354,26 +361,14 @@ proc jog {net x y spine_x} {
 }
 
 # t0 ties of the input units rise to the t0 links under the top ring
-lassign [tie_down 4 3 0.7] x y
-vwire m1 $x $y [level -1 U]
-via1 $x [level -1 U]
-lassign [tie_down 5 3 0.7] x y
-vwire m1 $x $y [level -1 L]
-via1 $x [level -1 L]
+rise 4 3 [level -1 U]
+rise 5 3 [level -1 L]
 
 # x ties rise to the x links, which come down under the outer columns
-lassign [tie_down 7 3 0.7] x y
-vwire m1 $x $y $xs_level
-via1 $x $xs_level
-lassign [tie_down 6 3 0.7] x y
-vwire m1 $x $y $xd_level
-via1 $x $xd_level
-lassign [tie_down 9 3 0.7] x y
-vwire m1 $x $y $xs_level
-via1 $x $xs_level
-lassign [tie_down 8 3 0.7] x y
-vwire m1 $x $y $xd_level
-via1 $x $xd_level
+rise 7 3 $xs_level
+rise 6 3 $xd_level
+rise 9 3 $xs_level
+rise 8 3 $xd_level
 set xs_spine [expr {[cx 11] + 0.7}]
 set xd_spine [expr {[cx 1] + 0.7}]
 # each link starts at the outermost cross tap that is left

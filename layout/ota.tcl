@@ -3,38 +3,7 @@
 load ota
 snap internal
 
-# coordinates land on the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]um
-}
-
-proc area {x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# a kit via centred on (x, y); each cut type has its own minimum box
-proc via {type x y} {
-    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $type]
-    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::${type}_draw
-}
-
-# m2 to m4 with enough m3 between the cuts for its minimum area
-proc lift {x y} {
-    via via2 $x $y
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via via3 $x $y
-}
-
-proc tap_contact {x y} {
-    area [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw vert
-}
+source layout/lib/draw.tcl
 
 # a guard ring tie, lifted onto the m2 strap that crosses the ring there
 proc ring_tie {x y} {
@@ -42,10 +11,12 @@ proc ring_tie {x y} {
     via via1 $x $y
 }
 
-proc pin {name index layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+# m1 up the rows' first contacts at x, strapped on m2 out to the left edge at the lowest row
+proc edge_link {x low high} {
+    global left_edge
+    rect m1 [expr {$x - 0.65}] [expr {$low + 0.51}] [expr {$x - 0.35}] [expr {$high + 0.51}]
+    via via1 [expr {$x - 0.5}] [expr {$low + 0.51}]
+    strap $left_edge [expr {$x - 0.5}] [expr {$low + 0.51}]
 }
 
 proc strap {x1 x2 y} {
@@ -98,11 +69,6 @@ proc device {type name side x y w l nf args} {
         set args [string map {glc grc grc glc} $args]
     }
     place ${type}_01v8 $name [corner $side $x $l $nf] $y w $w l $l nf $nf {*}$args
-}
-
-proc place {device name x y args} {
-    area $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
 
 # m1 across every gate pad of one device
@@ -244,9 +210,7 @@ foreach y $tail_y {
     ring_tie $tail_end [expr {$y + 2.6}]
 }
 lassign $tail_y tail_low tail_high
-rect m1 [expr {$tail_x - 0.65}] [expr {$tail_low + 0.51}] [expr {$tail_x - 0.35}] [expr {$tail_high + 0.51}]
-via via1 [expr {$tail_x - 0.5}] [expr {$tail_low + 0.51}]
-strap $left_edge [expr {$tail_x - 0.5}] [expr {$tail_low + 0.51}]
+edge_link $tail_x $tail_low $tail_high
 foreach side {s d} {
     set x [at $side $tail_x]
     riser $x $vss_y [expr {$tail_high + 2.6}]
@@ -380,9 +344,7 @@ foreach y $src_y row {1 2} {
     ring_tie $src_end [expr {$y + 3.85}]
 }
 lassign $src_y src_low src_high
-rect m1 [expr {$pcas_x - 0.65}] [expr {$src_low + 0.51}] [expr {$pcas_x - 0.35}] [expr {$src_high + 0.51}]
-via via1 [expr {$pcas_x - 0.5}] [expr {$src_low + 0.51}]
-strap $left_edge [expr {$pcas_x - 0.5}] [expr {$src_low + 0.51}]
+edge_link $pcas_x $src_low $src_high
 
 rect m2 $left_edge [expr {$vdd_y - 0.25}] $right_edge [expr {$vdd_y + 0.25}]
 foreach side {s d} {
