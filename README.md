@@ -134,7 +134,7 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | folder | contents |
 |---|---|
 | spice/ | one block a file: ota, bias, cmfb, refs, cap_array, offset_dac, switches, booster, cds, drivers, and the top, column |
-| layout/ | Magic Tcl scripts of the drawn blocks, and the PNG script |
+| layout/ | Magic Tcl scripts of the drawn blocks, their shared drawing helpers (lib/draw.tcl) and the PNG script |
 | benches/ | ngspice decks (read, settle, inl, parasitic, noise, stability, startup, dac, stress, gain steps, headroom), the crossings configuration and fixtures (lines, phases, bias source, next stage) |
 | trim/ | the production trim procedure and its command bench |
 | tests/ | tests of the trim procedure, the noise weighting and the stress script, their cases, and planted faults |
