@@ -17,6 +17,21 @@ proc ::trim::bench::environment {name} {
     return $::env($name)
 }
 
+# The procedure's final pair, checked to carry the chosen codes: both codes of both reads
+proc ::trim::bench::reused_pair {result} {
+    set ofs [dict get $result ofs_code]
+    set gain [dict get $result gain_code]
+    set dark [dict get $result dark_read]
+    set test [dict get $result gain_read]
+    foreach read [list $dark $test] test_level {0 1} {
+        if {[dict get $read ofs] != $ofs || [dict get $read gain] != $gain || [dict get $read test] != $test_level} {
+            error "the reused read '[dict get $read name]' at OFS [dict get $read ofs] GAIN [dict get $read gain]\
+                TEST [dict get $read test] does not carry the chosen codes OFS $ofs GAIN $gain"
+        }
+    }
+    list $dark $test
+}
+
 proc ::trim::bench::main {} {
     variable trim_temp
     variable trim_vdd
@@ -71,12 +86,8 @@ proc ::trim::bench::main {} {
     set ofs [dict get $result ofs_code]
     set gain [dict get $result gain_code]
     if {abs($corner_temp - $trim_temp) < 0.01 && abs($corner_vdd - $trim_vdd) < 0.0005} {
-        ::trim::simulator::log_line $journal "the corner is the trim condition: confirm reads reused"
-        set dark [dict get $result dark_read]
-        set test [dict get $result gain_read]
-        if {[dict get $dark ofs] != $ofs || [dict get $test ofs] != $ofs || [dict get $test gain] != $gain} {
-            error "the reused reads do not carry the chosen codes"
-        }
+        ::trim::simulator::log_line $journal "the corner is the trim condition: the final pair of the trim reused"
+        lassign [reused_pair $result] dark test
         set dark_mv [dict get $dark vout_mv]
         set test_mv [dict get $test vout_mv]
         set held_vdd [dict get $test vdd]
@@ -97,7 +108,9 @@ proc ::trim::bench::main {} {
     puts [::trim::format_figures $result]
 }
 
-if {[catch {::trim::bench::main} message]} {
-    puts stderr "trim bench: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {::trim::bench::main} message]} {
+        puts stderr "trim bench: $message"
+        exit 1
+    }
 }

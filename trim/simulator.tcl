@@ -245,21 +245,35 @@ proc ::trim::simulator::simulate {condition rows} {
 }
 
 # Reader for ::trim::run
+# The transient has no device noise, so every copy of a read gives the same reading. Each
+# distinct request of a batch is simulated once, in the order it first appears, and its
+# reading is returned for every copy, so that an averaged read costs one row.
 # Each run begins with a dark row at the first read's codes that is not read, because the
 # first row after the operating point starts with the CMFB control off its level.
 proc ::trim::simulator::reader {condition journal requests} {
-    set rows [lmap request $requests {
-        list [dict get $request ofs] [dict get $request gain] [dict get $request test]
-    }]
+    set rows {}
+    set copies [dict create]
+    foreach request $requests {
+        set row [list [dict get $request ofs] [dict get $request gain] [dict get $request test]]
+        if {![dict exists $copies $row]} {
+            lappend rows $row
+        }
+        dict lappend copies $row [dict get $request name]
+    }
     set first [lindex $rows 0]
     set warm [list [lindex $first 0] [lindex $first 1] 0]
-    set readings [lrange [simulate $condition [linsert $rows 0 $warm]] 1 end]
-    foreach request $requests reading $readings {
-        log_line $journal [format "%-18s OFS %2d GAIN %d TEST %d  %9.3f mV at %.4f V, %s C" \
-            [dict get $request name] [dict get $request ofs] [dict get $request gain] \
-            [dict get $request test] {*}$reading [dict get $condition temp]]
+    set readings [dict create]
+    foreach row $rows reading [lrange [simulate $condition [linsert $rows 0 $warm]] 1 end] {
+        dict set readings $row $reading
+        set names [lsort -unique [dict get $copies $row]]
+        set count [llength [dict get $copies $row]]
+        log_line $journal [format "%-18s OFS %2d GAIN %d TEST %d  %9.3f mV at %.4f V, %s C%s" \
+            [join $names ,] {*}$row {*}$reading [dict get $condition temp] \
+            [expr {$count > 1 ? ", $count reads" : ""}]]
     }
-    return $readings
+    lmap request $requests {
+        dict get $readings [list [dict get $request ofs] [dict get $request gain] [dict get $request test]]
+    }
 }
 
 proc ::trim::simulator::write_file {path text} {

@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] procedure.tcl]
 
 namespace eval ::trim::recorded {}
 
-# One read a line: OFS GAIN TEST VOUT_MV VDD, with '#' comments.
+# One read a line: OFS GAIN TEST VOUT_MV VDD, with '#' comments. A key may have many
+# lines, which are handed out in file order, one for each read of that key.
 # The reading itself is checked by the procedure, so that its error names the read.
 proc ::trim::recorded::load {path} {
     set table [dict create]
@@ -23,23 +24,29 @@ proc ::trim::recorded::load {path} {
                 || ![string is integer -strict [lindex $key 1]]
                 || ![string is integer -strict [lindex $key 2]]} {
             close $handle
-            error "$path:$number: garbled line '$line' (expected OFS GAIN TEST VOUT_MV VDD)"
+            error "trim: $path:$number: garbled line '$line' (expected OFS GAIN TEST VOUT_MV VDD)"
         }
         set key [lmap field $key {expr {int($field)}}]
-        if {[dict exists $table $key]} {
-            close $handle
-            error "$path:$number: second reading for OFS [lindex $key 0] GAIN [lindex $key 1] TEST [lindex $key 2]"
-        }
-        dict set table $key [lrange $fields 3 end]
+        dict lappend table $key [lrange $fields 3 end]
     }
     close $handle
-    return $table
+    dict create path $path lines $table used [dict create]
 }
 
-proc ::trim::recorded::reader {table requests} {
-    lmap request $requests {
+# state names a variable that holds the loaded file and how many lines of each key are used
+proc ::trim::recorded::reader {state requests} {
+    upvar #0 $state recorded
+    lmap request $requests label [::trim::labels $requests] {
         set key [list [dict get $request ofs] [dict get $request gain] [dict get $request test]]
-        expr {[dict exists $table $key] ? [dict get $table $key] : ""}
+        set used [expr {[dict exists $recorded used $key] ? [dict get $recorded used $key] : 0}]
+        set lines [expr {[dict exists $recorded lines $key] ? [dict get $recorded lines $key] : {}}]
+        if {$used >= [llength $lines]} {
+            lassign $key ofs gain test
+            ::trim::refuse READING "read $label: missing reading, [dict get $recorded path] holds\
+                [llength $lines] of OFS $ofs GAIN $gain TEST $test and the procedure asks for [expr {$used + 1}]"
+        }
+        dict set recorded used $key [expr {$used + 1}]
+        lindex $lines $used
     }
 }
 
@@ -49,10 +56,13 @@ proc ::trim::recorded::main {arguments} {
         return 2
     }
     if {[catch {
-        set table [load [lindex $arguments 0]]
-        set result [::trim::run [list ::trim::recorded::reader $table]]
+        set ::trim::recorded::state [load [lindex $arguments 0]]
+        set result [::trim::run [list ::trim::recorded::reader ::trim::recorded::state]]
     } message]} {
-        puts stderr "trim: error: $message"
+        if {![string match "trim: *" $message]} {
+            set message "trim: $message"
+        }
+        puts stderr $message
         return 1
     }
     puts [::trim::format_figures $result]

@@ -119,3 +119,66 @@ test simulator-log-nan "a measure that is not a number stops the run" -body {
 test simulator-log-temperature "a log at another temperature stops the run" -body {
     ::trim::simulator::parse_log $log_text $log_names 27
 } -returnCodes error -result "the analysis ran at -20.000000 C, expected 27 C"
+
+# Reader: each distinct request of a batch is simulated once
+proc stub_simulate {condition rows} {
+    lappend ::simulated $rows
+    lmap row $rows {
+        lassign $row ofs gain test
+        list [expr {$ofs + 10.0 * $gain + 100.0 * $test}] 1.80
+    }
+}
+
+test simulator-reader-distinct "copies of a read share one row, after a warm-up row at the first codes" -setup {
+    set ::simulated {}
+    rename ::trim::simulator::simulate ::trim::simulator::simulate_saved
+    rename stub_simulate ::trim::simulator::simulate
+} -body {
+    set requests [concat {*}[lrepeat 3 [list [::trim::request dark16 16 4 0] [::trim::request test16 16 4 1] \
+        [::trim::request dark0 0 4 0]]]]
+    set readings [::trim::simulator::reader {temp 27} "" $requests]
+    list $::simulated [lsort -real -unique [lmap reading $readings {lindex $reading 0}]] [llength $readings] \
+        [lrange $readings 0 2]
+} -cleanup {
+    rename ::trim::simulator::simulate stub_simulate
+    rename ::trim::simulator::simulate_saved ::trim::simulator::simulate
+} -result {{{{16 4 0} {16 4 0} {16 4 1} {0 4 0}}} {40.0 56.0 156.0} 9 {{56.0 1.80} {156.0 1.80} {40.0 1.80}}}
+
+test simulator-reader-journal "the journal gives each row once with its count of reads" -setup {
+    set ::simulated {}
+    rename ::trim::simulator::simulate ::trim::simulator::simulate_saved
+    rename stub_simulate ::trim::simulator::simulate
+    set journal [::tcltest::makeFile "" journal.log]
+} -body {
+    ::trim::simulator::reader {temp 27} $journal [list [::trim::request final_dark 13 6 0] \
+        [::trim::request final_test 13 6 1] [::trim::request final_dark 13 6 0]]
+    split [string trim [::trim::simulator::read_file $journal]] \n
+} -cleanup {
+    rename ::trim::simulator::simulate stub_simulate
+    rename ::trim::simulator::simulate_saved ::trim::simulator::simulate
+} -result [list "final_dark         OFS 13 GAIN 6 TEST 0     73.000 mV at 1.8000 V, 27 C, 2 reads" \
+    "final_test         OFS 13 GAIN 6 TEST 1    173.000 mV at 1.8000 V, 27 C"]
+
+# Trim bench: the reused final pair must carry both chosen codes
+source [file join $::root trim bench.tcl]
+
+proc pair_result {dark_ofs dark_gain test_ofs test_gain} {
+    dict create ofs_code 13 gain_code 6 \
+        dark_read [dict create name final_dark ofs $dark_ofs gain $dark_gain test 0 vout_mv 0.5 vdd 1.80] \
+        gain_read [dict create name final_test ofs $test_ofs gain $test_gain test 1 vout_mv 902.0 vdd 1.80]
+}
+
+test simulator-bench-reused "the final pair at the chosen codes is reused" -body {
+    lmap read [::trim::bench::reused_pair [pair_result 13 6 13 6]] {dict get $read vout_mv}
+} -result {0.5 902.0}
+
+foreach {label codes} {
+    dark_ofs {12 6 13 6}
+    dark_gain {13 4 13 6}
+    test_ofs {13 6 14 6}
+    test_gain {13 6 13 7}
+} {
+    test simulator-bench-reused-$label "a reused pair whose $label differs from the chosen code is refused" -body {
+        ::trim::bench::reused_pair [pair_result {*}$codes]
+    } -returnCodes error -match glob -result "the reused read * does not carry the chosen codes OFS 13 GAIN 6"
+}

@@ -43,6 +43,37 @@ proc ::synthetic::reader {column requests} {
     return $readings
 }
 
+# Noisy reads
+
+# Gaussian draw from Tcl's rand by Box-Muller, so that srand fixes the sequence
+proc ::synthetic::gaussian {} {
+    set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+    expr {$radius * cos(2.0 * acos(-1.0) * rand())}
+}
+
+# The same column with Gaussian noise of rms_mv on every VOUT
+proc ::synthetic::noisy {column rms_mv requests} {
+    lmap reading [reader $column $requests] {
+        lassign $reading vout_mv vdd
+        list [expr {$vout_mv + $rms_mv * [gaussian]}] $vdd
+    }
+}
+
+# Residuals of the column at a pair of codes, without noise: offset in mV and gain in percent
+proc ::synthetic::residuals {column ofs gain} {
+    set dark [vout_mv $column $ofs $gain 0]
+    set test [vout_mv $column $ofs $gain 1]
+    list $dark [expr {(($test - $dark) / (500.0 * [dict get $column vdd]) - 1.0) * 100.0}]
+}
+
+# A column drawn uniformly from the spreads: offset within offset_mv, step within
+# step_fraction of 4 mV and gain within gain_pct at GAIN = 4
+proc ::synthetic::draw {offset_mv step_fraction gain_pct vdd} {
+    column [expr {(2.0 * rand() - 1.0) * $offset_mv}] \
+        [expr {4.0 * (1.0 + (2.0 * rand() - 1.0) * $step_fraction)}] \
+        [expr {(2.0 * rand() - 1.0) * $gain_pct}] $vdd
+}
+
 # The same column with one read replaced by a bad reading ("" for none)
 proc ::synthetic::faulty {column name bad requests} {
     set readings [reader $column $requests]
@@ -51,6 +82,19 @@ proc ::synthetic::faulty {column name bad requests} {
         lset readings $index $bad
     }
     return $readings
+}
+
+# The same column with every read of a name shifted: shifted column name shift_mv ... requests
+proc ::synthetic::shifted {column args} {
+    set shifts [lrange $args 0 end-1]
+    set requests [lindex $args end]
+    lmap request $requests reading [reader $column $requests] {
+        set name [dict get $request name]
+        if {[dict exists $shifts $name]} {
+            lset reading 0 [expr {[lindex $reading 0] + [dict get $shifts $name]}]
+        }
+        set reading
+    }
 }
 
 # The same column, one reading short of each batch
