@@ -131,7 +131,7 @@ proc ::model::blocks {dir header netlist} {
     simulate $folder noise [assemble benches/noise.sp $header $netlist]
     set lines [::dsnoise::report [file join $folder noise_spectrum.txt] [file join $folder noise_gain.txt] \
         [environment SIGNOFF_TEMP] 3.1e-6 50e-15]
-    set noise [figures [join $lines \n] {out_rms_mv} "noise bench method"]
+    set noise [figures [join $lines \n] {out_rms_mv amplifier_rms_mv pixel_reset_mv} "noise bench method"]
 
     for {set code 0} {$code < 8} {incr code} {
         dict set parameters CF$code [dict get $cap cf_$code]
@@ -172,10 +172,13 @@ proc ::model::blocks {dir header netlist} {
 
 # Model runs
 
-proc ::model::parameter_file {path parameters sources} {
+proc ::model::parameter_file {path parameters sources notes} {
     set lines [list "// Model parameters at corner [environment SIGNOFF_CORNER], written by model/bench.tcl from the block simulations of this run."]
     dict for {name value} $parameters {
         lappend lines [format "// %-8s %s" $name [dict get $sources $name]]
+    }
+    foreach note $notes {
+        lappend lines "// $note"
     }
     dict for {name value} $parameters {
         lappend lines [format "`define MODEL_%s %.9g" $name $value]
@@ -272,7 +275,8 @@ proc ::model::main {} {
     dict set sources TAU "ota alone (gm, output capacitance) with the 1.5 pF hold cap, s"
     dict set sources NOISE "noise bench's .noise and weighting, V rms"
     dict set sources OFFSET "none without mismatch, V"
-    parameter_file [file join $dir model_params.svh] $parameters $sources
+    parameter_file [file join $dir model_params.svh] $parameters $sources \
+        [list "NOISE is [dict get $measured noise amplifier_rms_mv] mV of amplifier and [dict get $measured noise pixel_reset_mv] mV of pixel reset noise in quadrature"]
 
     # transistor read of the same corner
     set log [simulate [file join $dir read] read [assemble benches/model/read.sp $header $netlist]]
@@ -304,6 +308,8 @@ proc ::model::main {} {
     lappend lines [format "transistor_dark_mv = %.4f" [dict get $transistor transistor_dark_mv]]
     lappend lines [format "model_noise_mv = %.4f" [expr {sqrt($square)}]]
     lappend lines [format "noise_parameter_mv = %.4f" [expr {[dict get $parameters NOISE] * 1e3}]]
+    lappend lines [format "noise_amplifier_mv = %.4f" [dict get $measured noise amplifier_rms_mv]]
+    lappend lines [format "noise_pixel_mv = %.4f" [dict get $measured noise pixel_reset_mv]]
     lappend lines [format "cf4_ff = %.4f" [expr {[dict get $parameters CF4] * 1e15}]]
     lappend lines [format "ctest_ff = %.4f" [expr {[dict get $parameters C_TEST] * 1e15}]]
     # mean step per code: OFS 0 to 31 moves all of side S in and all of side D out
