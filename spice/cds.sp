@@ -25,7 +25,7 @@ XPSD OUT_D SHSB SIG_D VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * outputs also start from. At PH_SHS's rise they then dump no more than a few tens of mV onto
 * the outputs, the same every row. Without it the previous row's signal (up to 0.5 V a side)
 * kicks the outputs while the pixel is still connected, and the pixel keeps 0.2% of it.
-XNQS VPRE_S SHR SIG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 pF in 1.8 us needs little
+XNQS VPRE_S SHR SIG_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1.5 pF in 1.8 us needs little
 XPQS VPRE_S SHRB SIG_S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XNQD VPRE_D SHR SIG_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XPQD VPRE_D SHRB SIG_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
