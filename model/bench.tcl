@@ -310,7 +310,9 @@ proc ::model::main {} {
     lappend lines [format "noise_parameter_mv = %.4f" [expr {[dict get $parameters NOISE] * 1e3}]]
     lappend lines [format "noise_amplifier_mv = %.4f" [dict get $measured noise amplifier_rms_mv]]
     lappend lines [format "noise_pixel_mv = %.4f" [dict get $measured noise pixel_reset_mv]]
-    lappend lines [format "cf4_ff = %.4f" [expr {[dict get $parameters CF4] * 1e15}]]
+    foreach code {0 4 7} {
+        lappend lines [format "cf${code}_ff = %.4f" [expr {[dict get $parameters CF$code] * 1e15}]]
+    }
     lappend lines [format "ctest_ff = %.4f" [expr {[dict get $parameters C_TEST] * 1e15}]]
     # mean step per code: OFS 0 to 31 moves all of side S in and all of side D out
     set dac 0.0
@@ -325,6 +327,8 @@ proc ::model::main {} {
     set beta [dict get $measured beta]
     set loop [expr {1.0 / (1.0 + 1.0 / ([dict get $parameters A0] * $beta))}]
     lappend lines [format "dac_step_mv = %.4f" [expr {$dac / 31.0 * $vdd / [dict get $parameters CF4] * $loop * 1e3}]]
+    lappend lines [format "c_line_pf = %.4f" [expr {[dict get $parameters C_LINE] * 1e12}]]
+    lappend lines [format "c_input_pf = %.4f" [expr {[dict get $parameters C_INPUT] * 1e12}]]
     lappend lines [format "a0_db = %.3f" [dict get $measured ota a0_db]]
     lappend lines [format "beta = %.5f" $beta]
     lappend lines [format "tau_ns = %.2f" [expr {[dict get $parameters TAU] * 1e9}]]
