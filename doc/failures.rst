@@ -402,3 +402,16 @@ The two configurations differ by the MIM plate coupling that extraction adds to
 every drawn unit (see above): it is in the DAC's units in both, but in the
 feedback capacitance only in the readout configuration. The rows at ss_cold
 (and the high step at tt, 3.745 mV) stay open.
+
+The model bench's DAC deck (benches/model/offset_dac.sp), which steps the bits
+of one side at a time into held inputs, shows the coupling between the two
+sides' bridges as charge on the other input: a bit of side S puts 2.0 to 3.6%
+of its charge on IN_D and a bit of side D 1.2 to 2.4% on IN_S (tt, drawn DAC
+extracted, ``signoff sim signoff/readout.toml model --corner tt``). Because side
+D steps 31 - OFS, that charge works against the step and takes about 2.9% off
+the low step, more than the 1.5% that the first-node coupling cost on the
+DAC-only bench with both sides at fixed codes. A first version of the deck
+stepped both sides together, where the coupling cancels, and put the model's
+step at 3.89 mV against the dac bench's 3.75 mV; stepped apart it gives 3.77 mV.
+Separating the two first-node rails by more, or a grounded metal between them,
+is the next attempt on the drawn DAC; it was not drawn.
