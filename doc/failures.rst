@@ -405,8 +405,8 @@ feedback capacitance only in the readout configuration. The rows at ss_cold
 
 The model bench's DAC deck (benches/model/offset_dac.sp), which steps the bits
 of one side at a time into held inputs, shows the coupling between the two
-sides' bridges as charge on the other input: a bit of side S puts 2.0 to 3.6%
-of its charge on IN_D and a bit of side D 1.2 to 2.4% on IN_S (tt, drawn DAC
+sides' bridges as charge on the other input: a bit of side S puts 1.6 to 3.6%
+of its charge on IN_D and a bit of side D 0.7 to 2.2% on IN_S (tt, drawn DAC
 extracted, ``signoff sim signoff/readout.toml model --corner tt``). Because side
 D steps 31 - OFS, that charge works against the step and takes about 2.9% off
 the low step, more than the 1.5% that the first-node coupling cost on the

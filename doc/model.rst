@@ -71,8 +71,8 @@ V_os            none: without mismatch the auto-zero and the double       0     
 ==============  ========================================================  ==========  ==========  ==========
 
 The DAC deck steps each side's plates alone because the two bridges couple in
-the drawn array: a bit of side S puts 2 to 4% of its charge on IN_D, and a bit
-of side D 1 to 2% on IN_S. With both sides stepped together, as a first version
+the drawn array: a bit of side S puts 1.6 to 3.6% of its charge on IN_D, and a bit
+of side D 0.7 to 2.2% on IN_S (tt). With both sides stepped together, as a first version
 of the deck did, the coupling cancels and the model read a step of 3.89 mV at tt
 where the transistors read 3.75 mV. Taken apart, the model's mean step is
 3.77 mV (the dac bench's span gives 3.77 mV).
