@@ -413,5 +413,6 @@ the low step, more than the 1.5% that the first-node coupling cost on the
 DAC-only bench with both sides at fixed codes. A first version of the deck
 stepped both sides together, where the coupling cancels, and put the model's
 step at 3.89 mV against the dac bench's 3.75 mV; stepped apart it gives 3.77 mV.
-Separating the two first-node rails by more, or a grounded metal between them,
-is the next attempt on the drawn DAC; it was not drawn.
+Attempt 2 above (the first-node rails spread apart) gained at most 0.2%, so the
+rest of the coupling lies elsewhere in the interleaved array. Where exactly was
+not traced, and no shield was drawn.
