@@ -19,19 +19,21 @@ held at      planted  read before      OFS code  GAIN code  offset held      gai
 ===========  =======  ===============  ========  =========  ===============  =============
 ss_cold      +58 mV   +46.9 mV         4         4          +0.88 mV         -0.27%
 ss_cold      -58 mV   -43.2 mV         27        4          -0.95 mV         -0.18%
-ff_hot       +58 mV   +66.5 mV         0         3          +7.61 mV         -0.08%
-ff_hot       -58 mV   -63.0 mV         31        3          -8.61 mV         +0.02%
+ff_hot       +58 mV   +66.5 mV         refused   refused
+ff_hot       -58 mV   -63.0 mV         refused   refused
 ===========  =======  ===============  ========  =========  ===============  =============
 
 The planted charge is fixed, so its reading follows the MIM capacitance: on the
 ss die (cap high) it reads 43 to 47 mV and trims to within 1 mV, while on the
-ff die (cap low) it reads 63 to 67 mV. That is beyond the DAC's reach there
-(about 59 mV, trim bench dac_span_mv), so the procedure takes the end code and
-the column keeps 7.6 and -8.6 mV, the second just over the 8 mV of
-offset_held. The DAC's reach in mV does not follow the MIM, because its charge
-and the feedback capacitance scale together. A charge offset of 58 mV at
-25 mV/fC is therefore out of reach on a cap-low die. The column's own raw
-offset is 1.8 mV (below), far inside.
+ff die (cap low) it reads 63 to 67 mV. That is beyond the DAC's reach there,
+and the procedure refuses both columns with its offset-reach error, for example
+"the dark read at OFS 16 GAIN 4 is 66.521 mV, beyond the offset DAC's reach of
+-57.142 to 60.829 mV (step 3.6866 mV)". An earlier procedure took the end code
+instead and held 7.6 and -8.6 mV, the second just over the 8 mV of offset_held.
+The DAC's reach in mV does not follow the MIM, because its charge and the
+feedback capacitance scale together. A charge offset of 58 mV at 25 mV/fC is
+therefore out of reach on a cap-low die. The column's own raw offset is 1.8 mV
+(below), far inside.
 
 Mismatch samples
 ----------------
