@@ -260,8 +260,13 @@ review (R1 to R8) are marked beside them.
      - The trim procedure finishes on a dead column or a VDD in mV, and takes
        one read per code.
      - major
-     - Not built yet; it comes with the finished trim procedure.
-     - pending.
+     - 26 averaged reads (1.5 mV over sqrt(26) is under 0.3 mV), the DAC step
+       from OFS 0 to 31, refusals of dead, railed and out-of-reach columns,
+       a VDD outside 1.6 to 2.0 V and a confirm read beyond its tolerance,
+       and the chosen pair read together at the end.
+     - procedure tests (tests/trim), with a seeded noisy reader: 100 of 100
+       columns within the rows at 1.0 mV rms, 91 of 100 at 1.5 mV; trim
+       bench at every corner.
    * - 26 (R6)
      - A failed meas keeps its old value; one vector for several levels.
      - minor
