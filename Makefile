@@ -5,7 +5,7 @@ SIGNOFF := signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: read test tests signoff layout layout-png headroom gain-steps crossings trim-planted montecarlo benchmark clean
+.PHONY: read test tests signoff layout layout-png figures headroom gain-steps crossings trim-planted montecarlo benchmark clean
 
 # typical pixel read with its figures
 read:
@@ -38,6 +38,18 @@ build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+
+# datasheet curves from the inl and noise benches at tt, run one after the other
+figures: layout
+	@command -v gnuplot >/dev/null || { \
+	  sudo=""; [ "$$(id -u)" = 0 ] || sudo=sudo; \
+	  $$sudo apt-get update -q && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	rm -rf build/figures
+	$(SIGNOFF) sim $(CONFIG) inl --corner tt --out build/figures/inl
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/figures/noise
+	tclsh doc/figures/curves.tcl build/figures
+	gnuplot doc/figures/transfer.gp
+	gnuplot doc/figures/noise.gp
 
 # vds - vdsat of every OTA device at ss_cold and at the fast, hot, low-supply crossing
 headroom:

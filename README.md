@@ -102,15 +102,17 @@ also plants a layout fault (a missing via on an input), which its LVS catches. T
 pair is common-centroid with dummies; every MIM array is common-centroid with a ring of
 dummy units, and the two sides interleave.
 
-The pictures in doc/figures/ are made by `make layout-png` (layout/png.py, KLayout's
-Python module).
+The layout pictures in doc/figures/ are made by `make layout-png` (layout/png.py, KLayout's
+Python module). The transfer curve and the noise spectrum there are made by `make figures`
+from the inl and noise benches at tt.
 
 ## Set-up
 
 The project needs, on the machine: ngspice 45, the SKY130 kit (sky130A) under
 `PDK_ROOT`, Magic, Netgen, KLayout, `tclsh`, GNU make, `taskset` (util-linux) and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages (tcl,
-make, util-linux) where they are missing and checks for the rest.
+make, util-linux) where they are missing and checks for the rest. `make figures`, which
+CI does not run, installs gnuplot (Debian's gnuplot-nox) when it is missing.
 
 One command reads a typical pixel and prints its figures:
 
