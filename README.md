@@ -20,6 +20,10 @@ trim (steps just under 1%) are set in production by a Tcl trim procedure run at 
 
 VOUT = (SIG_S - SIG_D) - (RST_S - RST_D) runs from 0 (dark) to +1.0 V at 40 fC.
 
+The datasheet, for a designer who places the column, is doc/datasheet.md. The production
+trim procedure and how a tester calls it are in trim/README.md, and the real-number model
+of the column in doc/model.rst.
+
 The charge gain follows the absolute MIM capacitance, which moves by -18.5% to +21% over
 the kit's cap corners: on the schematic it is 20.6 mV/fC at ss_cold (cap high) and
 30.6 mV/fC at ff_hot (cap low). The trim cannot see that spread, because it works
@@ -47,10 +51,10 @@ switches, booster and hold pairs from their schematics. tt is 1.80 V and 27 C, s
 | parasitic, 1 nA into both lines (8 samples) | within 4 mV | 0.02 to 0.09 mV | 0.02 to 0.08 mV | 0.02 to 0.07 mV | parasitic | met |
 | offset_trimmed (8 samples) | within 3 mV | -1.31 to 1.85 mV | | | trim | met |
 | offset_held | within 8 mV | 1.82 mV | 1.83 mV | 1.53 mV | trim | met |
-| gain_trimmed | within 0.5% | +0.30% | | | trim | met |
-| gain_held | within 2.5% | +0.30% | -0.23% | -0.03% | trim | met |
+| gain_trimmed | within 0.5% | +0.31% | | | trim | met |
+| gain_held | within 2.5% | +0.31% | -0.23% | -0.03% | trim | met |
 | power, bias current included | 180 uW at tt | 150.7 uW | 141.0 uW | 162.6 uW | read | met |
-| model against transistors | within 5 mV | | | | model | not built |
+| model against transistors, 20 fC read | within 5 mV | +0.24 mV | +0.25 mV | +0.43 mV | model | met |
 | function_tt, pixel gain before trim | within 3.5% at tt | -7.18% | | | read | open, see below |
 | function, dark offset before trim | within 62 mV | 1.82 mV | 1.84 mV | 1.52 mV | read | met |
 | function_pixel, pixel gain before trim | -25 to +30% | -7.2% | -22.4% | +11.8% | read | met |
@@ -74,9 +78,10 @@ with the array extracted is 19.4 mV/fC at ss_cold and 27.9 mV/fC at ff_hot (20.9
 
 Reported before trim (trim bench at tt): the dark read at the power-up codes (OFS 16,
 GAIN 4) is 1.82 mV and the gain through the test capacitor -0.43%.
-The gain steps at GAIN = 0 to 7 are +2.97, +2.08, +1.16, +0.31, -0.43, -1.27, -2.12 and -2.93% at tt (`make gain-steps`). A column from
--3.5 to +3.5% of the typical trims within 0.47% except for columns 3.4 and 3.5% low, which
-keep 0.53 and 0.63% (a listed miss of the procedure test). Noise on the schematic (every
+The gain steps at GAIN = 0 to 7 are +2.97, +2.08, +1.16, +0.31, -0.43, -1.27, -2.12 and
+-2.93% at tt (`make gain-steps`). A column from -3.3 to +3.5% of the typical trims within
+0.47%. Columns 3.4 and 3.5% low would keep 0.53 and 0.63%, and the procedure refuses them
+as beyond the gain trim's reach (a listed miss of the procedure test). Noise on the schematic (every
 block from its netlist) is 1.037 and 1.325 mV at tt and ff_hot.
 
 What stays open, with its figure and reason, is in `signoff/pending`; the design failures
@@ -111,8 +116,9 @@ from the inl and noise benches at tt.
 The project needs, on the machine: ngspice 45, the SKY130 kit (sky130A) under
 `PDK_ROOT`, Magic, Netgen, KLayout, `tclsh`, GNU make, `taskset` (util-linux) and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages (tcl,
-make, util-linux) where they are missing and checks for the rest. `make figures`, which
-CI does not run, installs gnuplot (Debian's gnuplot-nox) when it is missing.
+make, util-linux, and Icarus Verilog for the model bench) where they are missing and
+checks for the rest. `make figures`, `make fpn` and `make snr`, which CI does not run,
+install gnuplot (Debian's gnuplot-nox) when it is missing.
 
 One command reads a typical pixel and prints its figures:
 
@@ -137,10 +143,11 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 |---|---|
 | spice/ | one block a file: ota, bias, cmfb, refs, cap_array, offset_dac, switches, booster, cds, drivers, and the top, column |
 | layout/ | Magic Tcl scripts of the drawn blocks, their shared drawing helpers (lib/draw.tcl) and the PNG script |
-| benches/ | ngspice decks (read, settle, inl, parasitic, noise, stability, startup, dac, stress, gain steps, headroom), the crossings configuration and fixtures (lines, phases, bias source, next stage) |
-| trim/ | the production trim procedure and its command bench |
+| benches/ | ngspice decks (read, settle, inl, parasitic, noise, stability, startup, dac, stress, gain steps, headroom), the model's block decks (benches/model), the crossings configuration and fixtures (lines, phases, bias source, next stage) |
+| model/ | the real-number SystemVerilog model of the column, its read testbench and its command bench |
+| trim/ | the production trim procedure, its command bench and its README |
 | tests/ | tests of the trim procedure, the noise weighting and the stress script, their cases, and planted faults |
-| doc/ | design review, design failures, crossings, trim runs, line model, layout pictures |
+| doc/ | datasheet, model, design review, design failures, crossings, trim runs, line model, figures and the scripts that draw the curves |
 
 ## Make targets
 
@@ -151,6 +158,7 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | tests | the project's own tests only |
 | layout | the drawn blocks' GDS in build/layout |
 | layout-png | pictures of the drawn blocks in doc/figures |
+| figures | the transfer curve with INL and the noise spectrum at tt, in doc/figures |
 | headroom | vds - vdsat of every OTA device at ss_cold and at ff, 1.71 V, 85 C |
 | gain-steps | the test-step gain at all eight gain codes at tt, and each step |
 | crossings | each block's shortest bench at slow and cold with cap low and at fast and hot with 1.71 V (doc/crossings.rst) |
