@@ -1,17 +1,16 @@
 #!/usr/bin/env tclsh
 # Model command bench: block simulations give the model its parameters, then model and transistors read 20 fC.
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $root benches ds_noise.tcl]
-
 namespace eval ::model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
     # rows of the comparison read: two dark rows, then 20 fC on the signal line, codes at power-up
     variable read_rows {{16 4 0 0.0 0.0} {16 4 0 0.0 0.0} {16 4 0 20.0 0.0}}
     variable noise_rows 200
 }
+
+source [file join $::model::root benches ds_noise.tcl]
 
 proc ::model::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -39,8 +38,8 @@ proc ::model::write_file {path text} {
 # netlist holds every block, extracted where drawn, so the deck's own schematic includes go, and
 # its other includes are made absolute because ngspice runs in the run folder.
 proc ::model::assemble {deck header netlist} {
-    variable ::root
-    set lines [split [read_file [file join $::root $deck]] \n]
+    variable root
+    set lines [split [read_file [file join $root $deck]] \n]
     set body [list "[lindex $lines 0]" ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
@@ -50,7 +49,7 @@ proc ::model::assemble {deck header netlist} {
             if {[string match spice/*.sp $path] && $path ne "spice/column.sp"} {
                 continue
             }
-            set line ".include [file join $::root $path]"
+            set line ".include [file join $root $path]"
         }
         lappend body $line
     }
@@ -209,7 +208,7 @@ proc ::model::columns_file {path noise} {
 
 # Runs the model over rows {ofs gain test charge_s_fc charge_d_fc} and returns VOUT of each in mV
 proc ::model::run {folder rows noise vdd} {
-    variable ::root
+    variable root
     file mkdir $folder
     columns_file [file join $folder columns.svh] $noise
     set lines {}
@@ -221,7 +220,7 @@ proc ::model::run {folder rows noise vdd} {
     write_file [file join $folder rows.txt] "[join $lines \n]\n"
     set binary [file join $folder model.vvp]
     if {[catch {exec iverilog -g2012 -DROWS=[llength $rows] -DCOLUMNS=1 -I$folder -I[file dirname $folder] -o $binary \
-            [file join $::root model column.sv] [file join $::root model rows_tb.sv] 2>@1} message]} {
+            [file join $root model column.sv] [file join $root model rows_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
     if {[catch {exec vvp -n $binary +rows=[file join $folder rows.txt] +vdd=$vdd} output]} {
@@ -243,7 +242,7 @@ proc ::model::run {folder rows noise vdd} {
 }
 
 proc ::model::main {} {
-    variable ::root
+    variable root
     variable read_rows
     variable noise_rows
     set dir [environment SIGNOFF_DIR]
@@ -335,7 +334,9 @@ proc ::model::main {} {
     puts [join $lines \n]
 }
 
-if {[catch {::model::main} message]} {
-    puts stderr "model bench: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {::model::main} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
 }

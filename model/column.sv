@@ -144,10 +144,16 @@ module column #(
 
     always @(line_s or line_d) integrate();
 
+    // The offset left after double sampling appears between the two samples, so it enters
+    // with the transfer at PH_INJ and the reset sample does not hold it.
+    logic transferred;
+    initial transferred = 0;
+
     always @(posedge ph_rst) begin
         integrate();
         charge_s = 0.0;
         charge_d = 0.0;
+        transferred = 0;
     end
 
     always @(posedge ph_amp) integrate();
@@ -157,6 +163,7 @@ module column #(
         integrate();
         charge_s += (dac_s(ofs) + (test ? C_TEST : 0.0)) * (vdd - vss);
         charge_d += dac_d(ofs) * (vdd - vss);
+        transferred = 1;
     end
 
     // differential output that the loop heads for
@@ -165,7 +172,7 @@ module column #(
         real cf, loop;
         cf = feedback(gain);
         loop = 1.0 / (1.0 + (C_LINE + C_INPUT) / (A0 * cf));
-        target = (charge_s - charge_d) / cf * loop + OFFSET;
+        target = (charge_s - charge_d) / cf * loop + (transferred ? OFFSET : 0.0);
     endfunction
 
     // outputs: equal to the inputs in reset, from the pre-charge levels in PH_AMP, within the rails
