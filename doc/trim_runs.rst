@@ -45,17 +45,22 @@ build/montecarlo.parasitic.log). The sign-off keeps its 8 samples a row.
 =================================  ==========  =========  =================
 figure                             mean        sigma      range
 =================================  ==========  =========  =================
-residual offset after trim         +0.38 mV    1.43 mV    -1.86 to +1.85 mV
-gain after trim                    -0.02%      0.28%      -0.36 to +0.35%
-offset before trim (OFS 16)        +1.80 mV    0.60 mV    +0.70 to +3.25 mV
-gain before trim (GAIN 4)          -0.42%      0.13%      -0.73 to -0.13%
-DAC step at the trim (OFS 15, 16)  3.87 mV     0.05 mV    3.75 to 4.00 mV
+residual offset after trim         +0.37 mV    1.44 mV    -1.88 to +1.85 mV
+gain after trim                    -0.02%      0.29%      -0.37 to +0.36%
+offset before trim (OFS 16)        +1.79 mV    0.65 mV    +0.55 to +3.29 mV
+gain before trim (GAIN 4)          -0.42%      0.13%      -0.72 to -0.14%
+DAC step, OFS 0 to 31 over 31      3.766 mV    0.007 mV   3.746 to 3.778 mV
 parasitic shift (1 nA, both)       +0.05 mV    0.03 mV    -0.03 to +0.12 mV
 parasitic, LINE_S only             -65.99 mV   0.08 mV    -66.18 to -65.79
 =================================  ==========  =========  =================
 
-The residual offset is the DAC's quantization (a step of 3.87 mV leaves up to
+The residual offset is the DAC's quantization (a step of 3.77 mV leaves up to
 half a step) rather than mismatch: the auto-zero and the double sampling keep
-the raw offset within 0.6 mV rms. Sixteen samples took GAIN = 3 and fourteen
+the raw offset within 0.65 mV rms. Sixteen samples took GAIN = 3 and fourteen
 GAIN = 4, because the typical column lies between the two; OFS was 15 in
 eleven samples and 16 in nineteen.
+
+The procedure takes the DAC step as the mean over OFS 0 to 31, which varies by
+0.2% across the samples. The step at the midscale transition alone (OFS 15 to
+16), which an earlier procedure took, varied by 1.35% (0.052 mV) over the same
+30 samples in an earlier ``make montecarlo`` run.
