@@ -265,8 +265,8 @@ review (R1 to R8) are marked beside them.
        a VDD outside 1.6 to 2.0 V and a confirm read beyond its tolerance,
        and the chosen pair read together at the end.
      - procedure tests (tests/trim), with a seeded noisy reader: 100 of 100
-       columns within the rows at 1.0 mV rms, 91 of 100 at 1.5 mV; trim
-       bench at every corner.
+       columns within the rows at 1.0 and at 1.5 mV rms; trim bench at every
+       corner.
    * - 26 (R6)
      - A failed meas keeps its old value; one vector for several levels.
      - minor

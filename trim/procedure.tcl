@@ -31,6 +31,10 @@ namespace eval ::trim {
     # column is refused less than once in a million confirm reads.
     variable confirm_sigmas 5.0
 
+    # A confirm read further than this many sigmas from its prediction brings in the
+    # neighbouring offset code
+    variable neighbour_sigmas 3.0
+
     # A reading this far from zero is taken as a railed output. A test read at 2.0 V with
     # the gain at the top of the trim's reach and a full DAC offset still stays under 1.1 V.
     variable rail_mv 1500.0
@@ -255,6 +259,8 @@ proc ::trim::check_confirm {result predicted_mv} {
 # Procedure
 
 proc ::trim::run {reader} {
+    variable read_noise_mv
+    variable neighbour_sigmas
     variable ofs_max
     variable gain_max
     variable ofs_nominal
@@ -323,7 +329,14 @@ proc ::trim::run {reader} {
     dict set reads confirm $confirm
     set chosen [list $ofs_code [dict get $confirm vout_mv] confirm]
     set residual [dict get $confirm vout_mv]
-    if {abs($residual) > $step_mv / 2.0} {
+    set predicted_mv [expr {$dark16 + ($ofs_code - $ofs_nominal) * $step_mv}]
+
+    # The averaged prediction knows the residual to 0.3 mV and one confirm read only to the
+    # read noise, so the neighbour is read only when the confirm read is both over half a
+    # step and further from its prediction than 3 sigmas of noise, which a DAC step out of
+    # line with the mean can do and noise alone almost never.
+    if {abs($residual) > $step_mv / 2.0
+            && abs($residual - $predicted_mv) > $neighbour_sigmas * $read_noise_mv} {
         # A positive residual wants less DAC charge, so a lower code
         set neighbour [expr {$residual > 0.0 ? $ofs_code - 1 : $ofs_code + 1}]
         if {$neighbour >= 0 && $neighbour <= $ofs_max} {
@@ -360,7 +373,22 @@ proc ::trim::run {reader} {
     }
     set low_pct [dict get $reads gain_low gain_pct]
     set high_pct [dict get $reads gain_high gain_pct]
-    set gain_code [lindex [better [list $low_code $low_pct] [list $high_code $high_pct]] 0]
+
+    # The table and the averaged untrimmed gain predict both codes to about 0.05%, and one
+    # read measures each only to the read noise (0.17% at 1.5 mV), so the prediction
+    # chooses. The confirm reads choose instead when either lies further than 3 sigmas from
+    # its prediction, which a table out of step with the column can do and noise alone
+    # almost never.
+    set sigma_pct [expr {100.0 * $read_noise_mv * sqrt(1.0 + 1.0 / $count)
+        / ($test_mv_per_volt * [dict get $reads gain_low vdd])}]
+    set low_predicted [code_prediction $gain_untrimmed $low_code]
+    set high_predicted [code_prediction $gain_untrimmed $high_code]
+    if {abs($low_pct - $low_predicted) > $neighbour_sigmas * $sigma_pct
+            || abs($high_pct - $high_predicted) > $neighbour_sigmas * $sigma_pct} {
+        set gain_code [lindex [better [list $low_code $low_pct] [list $high_code $high_pct]] 0]
+    } else {
+        set gain_code [lindex [better [list $low_code $low_predicted] [list $high_code $high_predicted]] 0]
+    }
 
     # Chosen pair, averaged, for the residuals
     set final [read_batch $reader [concat {*}[lrepeat $count [list \

@@ -79,17 +79,31 @@ test procedure-final-pair "26 dark and 26 test reads at the chosen codes, interl
 } -result {{{6 6 0} {6 6 1}} {{6 6 0} {6 6 1}} 52}
 
 # Neighbour of the offset code, from confirm reads shifted within their tolerance
-test procedure-neighbour-read-below "a confirm read 3 mV high reads the code below and keeps its own code" -body {
+test procedure-neighbour-read-below "a confirm read 3 mV high, within 3 sigmas of its prediction, reads no neighbour" -body {
     set ::synthetic::requests {}
     set result [::trim::run [list ::synthetic::shifted [::synthetic::column 10.0 4.0 2.0 1.80] confirm 3.0]]
     list [request_codes [named confirm*]] [dict get $result ofs_code]
-} -result {{{13 4 0} {12 4 0}} 13}
+} -result {{{13 4 0}} 13}
 
-test procedure-neighbour-read-above "a confirm read 3 mV low reads the code above and keeps its own code" -body {
+test procedure-neighbour-read-above "a confirm read 3 mV low, within 3 sigmas of its prediction, reads no neighbour" -body {
     set ::synthetic::requests {}
     set result [::trim::run [list ::synthetic::shifted [::synthetic::column 10.0 4.0 2.0 1.80] confirm -3.0]]
     list [request_codes [named confirm*]] [dict get $result ofs_code]
-} -result {{{13 4 0} {14 4 0}} 13}
+} -result {{{13 4 0}} 13}
+
+# The neighbour comes in beyond 3 sigmas of 1.5 mV (4.5 mV) from the prediction, either side
+foreach {label shift reads} {
+    inside_high  4.4  {{13 4 0}}
+    outside_high 4.6  {{13 4 0} {12 4 0}}
+    inside_low  -4.4  {{13 4 0}}
+    outside_low -4.6  {{13 4 0} {14 4 0}}
+} {
+    test procedure-neighbour-threshold-$label "a confirm read $shift mV off its prediction" -body {
+        set ::synthetic::requests {}
+        ::trim::run [list ::synthetic::shifted [::synthetic::column 10.0 4.0 2.0 1.80] confirm $shift]
+        request_codes [named confirm*]
+    } -result $reads
+}
 
 test procedure-neighbour-wins-below "a confirm read 5 mV high loses to the code below" -body {
     set ::synthetic::requests {}
@@ -189,3 +203,19 @@ test procedure-spread-typical "the typical column, -0.43% at GAIN = 4 and +0.31%
     list [dict get $result gain_code] [::synthetic::fixed [dict get $result gain_low_pct]] \
         [::synthetic::fixed [dict get $result gain_high_pct]]
 } -result {3 0.3070 -0.4329}
+
+# Choice of the gain code between prediction and confirm reads
+test procedure-gain-prediction-holds "a gain confirm read 0.4% off its prediction, inside 3 sigmas, does not overturn the table" -body {
+    # GAIN 5 reads +0.45% and GAIN 6 -0.42% on the table; GAIN 5's read is moved 3.6 mV
+    # (0.4% of the test step) towards zero, so the reads alone would take GAIN 5
+    set ::synthetic::requests {}
+    set result [::trim::run [list ::synthetic::shifted [::synthetic::column -2.0 4.0 1.3 1.80] gain_low -3.6]]
+    list [dict get $result gain_code] [::synthetic::fixed [dict get $result gain_low_pct]]
+} -result {6 0.0484}
+
+test procedure-gain-reads-overturn "a column whose steps are twice the table's is trimmed by its confirm reads" -body {
+    set nominal [lindex $::trim::code_gain_pct 4]
+    set doubled [lmap gain $::trim::code_gain_pct {expr {$nominal + 2.0 * ($gain - $nominal)}}]
+    set result [::synthetic::run [::synthetic::column 2.0 4.0 0.6 1.80 $doubled]]
+    list [dict get $result gain_code] [::synthetic::fixed [dict get $result gain_error_pct]]
+} -result {4 0.6000}

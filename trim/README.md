@@ -41,7 +41,7 @@ than the procedure asks for is such an error.
 | batch | reads | codes (OFS, GAIN, TEST) |
 |---|---|---|
 | untrimmed | 26 rounds of dark16, test16, dark0, dark31 | (16, 4, 0), (16, 4, 1), (0, 4, 0), (31, 4, 0) |
-| offset confirm | confirm, and confirm_neighbour if the first is off by more than half a step | (OFS, 4, 0), (OFS +/- 1, 4, 0) |
+| offset confirm | confirm, and confirm_neighbour if the first is over half a step and 4.5 mV from its prediction | (OFS, 4, 0), (OFS +/- 1, 4, 0) |
 | gain confirm | gain_low and gain_high: the predicted code and its neighbour across zero | (OFS, G, 1) |
 | chosen pair | 26 rounds of final_dark, final_test | (OFS, GAIN, 0), (OFS, GAIN, 1) |
 
@@ -50,11 +50,16 @@ noise, so that every column that meets its noise row is covered, and 26 is the s
 which 1.5 mV / sqrt(N) is under 0.3 mV. The DAC step is measured from OFS 0 to 31, because
 the difference of two neighbouring codes' averages would carry 11% of a step.
 
-OFS is the code nearest to 16 - dark16 / step. If the confirm read is off by more than half a
-step, the neighbour on the side the reading points to is read too and the smaller |reading|
-wins. GAIN is read at the predicted code and at its neighbour across zero, each against the
-dark read that the averages predict at the chosen OFS, and the smaller |gain error| wins.
-A tie goes to the lower code.
+OFS is the code nearest to 16 - dark16 / step. The averages know the residual there to about
+0.3 mV and one confirm read only to the read noise, so the neighbour on the side the reading
+points to is read only when the confirm read is over half a step and also more than 3 sigmas
+of read noise (4.5 mV) from its prediction; then the smaller |reading| wins. GAIN is read at
+the predicted code and at its neighbour across zero, each against the dark read that the
+averages predict at the chosen OFS. The table and the averaged untrimmed gain predict both to
+about 0.05%, so the prediction chooses, unless either read lies more than 3 sigmas (0.52% at
+1.80 V) from its prediction, when the smaller measured |gain error| wins. A tie goes to the
+lower code. With a seeded noisy reader, 100 of 100 synthetic columns land within 3 mV and
+0.5% at 1.0 and at 1.5 mV rms of read noise (tests/trim/noisy.test).
 
 ## Results
 
