@@ -56,7 +56,7 @@ points to is read only when the confirm read is over half a step and also more t
 of read noise (4.5 mV) from its prediction; then the smaller |reading| wins. GAIN is read at
 the predicted code and at its neighbour across zero, each against the dark read that the
 averages predict at the chosen OFS. The table and the averaged untrimmed gain predict both to
-about 0.05%, so the prediction chooses, unless either read lies more than 3 sigmas (0.52% at
+about 0.05%, so the prediction chooses, unless either read lies more than 3 sigmas (0.51% at
 1.80 V) from its prediction, when the smaller measured |gain error| wins. A tie goes to the
 lower code. With a seeded noisy reader, 100 of 100 synthetic columns land within 3 mV and
 0.5% at 1.0 and at 1.5 mV rms of read noise (tests/trim/noisy.test).
