@@ -5,7 +5,7 @@ SIGNOFF := signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: read test tests signoff layout layout-png headroom gain-steps crossings trim-planted montecarlo benchmark clean
+.PHONY: read test tests signoff layout layout-png headroom gain-steps crossings trim-planted montecarlo fpn snr gnuplot-nox benchmark clean
 
 # typical pixel read with its figures
 read:
@@ -86,6 +86,44 @@ montecarlo:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --out build/montecarlo/trim > build/montecarlo.trim.log 2>&1
 	$(SIGNOFF) sim $(CONFIG) parasitic --corner tt --samples 30 --out build/montecarlo/parasitic > build/montecarlo.parasitic.log 2>&1
 	@grep -h "mismatch" build/montecarlo.trim.log build/montecarlo.parasitic.log
+
+# Model records, not run by CI. Each makes its own model bench run at tt on one ngspice
+# thread, then runs Icarus in two jobs, so neither takes more than two cores.
+
+# column fixed-pattern noise of 1024 model columns, before and after the production trim
+fpn: layout gnuplot-nox
+	rm -rf build/fpn
+	mkdir -p build
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/fpn/model > build/fpn.model.log 2>&1 \
+	  || { tail -20 build/fpn.model.log; exit 1; }; \
+	echo "model bench: $$(( $$(date +%s) - start )) s"; \
+	tclsh model/fpn.tcl build/fpn/model/spec/model/tt build/fpn > build/fpn.log 2>&1 \
+	  || { cat build/fpn.log; exit 1; }; \
+	cat build/fpn.log; \
+	gnuplot -e "data='build/fpn/fpn_map.dat'; output='doc/figures/fpn_map.png'" model/fpn_map.gp || exit 1; \
+	echo "fpn: $$(( $$(date +%s) - start )) s"
+
+# signal-to-noise of a model column from 0.1 to 40 fC, read noise and shot noise
+snr: layout gnuplot-nox
+	rm -rf build/snr
+	mkdir -p build
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/snr/model > build/snr.model.log 2>&1 \
+	  || { tail -20 build/snr.model.log; exit 1; }; \
+	echo "model bench: $$(( $$(date +%s) - start )) s"; \
+	tclsh model/snr.tcl build/snr/model/spec/model/tt build/snr > build/snr.log 2>&1 \
+	  || { cat build/snr.log; exit 1; }; \
+	cat build/snr.log; \
+	gnuplot -e "reads='build/snr/snr.dat'; curve='build/snr/snr_curve.dat'; output='doc/figures/snr.png'" model/snr.gp || exit 1; \
+	echo "snr: $$(( $$(date +%s) - start )) s"
+
+gnuplot-nox:
+	@command -v gnuplot >/dev/null || { \
+	  sudo=""; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  $$sudo apt-get update -q && $$sudo apt-get install -y -q gnuplot-nox; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot is not installed" >&2; exit 1; }
 
 # one 10 us read on one core
 benchmark:

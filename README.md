@@ -110,7 +110,10 @@ Python module).
 The project needs, on the machine: ngspice 45, the SKY130 kit (sky130A) under
 `PDK_ROOT`, Magic, Netgen, KLayout, `tclsh`, GNU make, `taskset` (util-linux) and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages (tcl,
-make, util-linux) where they are missing and checks for the rest.
+make, util-linux) where they are missing and checks for the rest. The model and its
+tests use Icarus Verilog (`iverilog`, `vvp`), and the model records draw their pictures
+with gnuplot, which `make fpn` and `make snr` install (Debian package gnuplot-nox) where
+it is missing.
 
 One command reads a typical pixel and prints its figures:
 
@@ -137,8 +140,9 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | layout/ | Magic Tcl scripts of the drawn blocks, their shared drawing helpers (lib/draw.tcl) and the PNG script |
 | benches/ | ngspice decks (read, settle, inl, parasitic, noise, stability, startup, dac, stress, gain steps, headroom), the crossings configuration and fixtures (lines, phases, bias source, next stage) |
 | trim/ | the production trim procedure and its command bench |
-| tests/ | tests of the trim procedure, the noise weighting and the stress script, their cases, and planted faults |
-| doc/ | design review, design failures, crossings, trim runs, line model, layout pictures |
+| model/ | the real-number model of the column, its command bench, the model reader that trims model columns in lockstep, and the scripts of the model records |
+| tests/ | tests of the trim procedure, the model reader, the noise weighting and the stress script, their cases, and planted faults |
+| doc/ | design review, design failures, crossings, trim runs, line model, model records, layout and record pictures |
 
 ## Make targets
 
@@ -154,6 +158,8 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | crossings | each block's shortest bench at slow and cold with cap low and at fast and hot with 1.71 V (doc/crossings.rst) |
 | trim-planted | trim with a planted offset of +58 and -58 mV, held at ss_cold and ff_hot (doc/trim_runs.rst) |
 | montecarlo | 30 fixed-seed mismatch samples of the trim and parasitic benches at tt (doc/trim_runs.rst) |
+| fpn | column fixed-pattern noise of 1024 model columns trimmed by the production procedure, and its picture (doc/model_records.rst); not run by CI |
+| snr | signal-to-noise of a model column from 0.1 to 40 fC and the dynamic range, and its picture (doc/model_records.rst); not run by CI |
 | benchmark | one 10 us read on one core, timed |
 
 ## Run times
