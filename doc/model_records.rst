@@ -124,9 +124,9 @@ averaged final reads see these residuals. They agree with the noise-free
 reads within 0.190 mV and 0.030% rms, as 26 reads of 0.978 mV predict
 (0.19 mV), but the procedure reports them without refusing the column.
 
-The run took 144 to 173 s in three runs on an 8-core machine (38 s of model
-bench, 102 to 126 s of trim, 3 to 9 s of noise-free reads), on two cores at
-most. The map is drawn by model/fpn_map.gp from the run's data
+Two runs took 173 and 198 s on an 8-core machine that was not idle (38 and
+45 s of model bench, 126 and 142 s of trim, 9 and 10 s of noise-free reads),
+on two cores at most, and gave the same figures. The map is drawn by model/fpn_map.gp from the run's data
 (build/fpn/fpn_map.dat), both in ``make fpn``.
 
 Signal-to-noise
@@ -188,8 +188,8 @@ is 0.5 dB over the analytic one. Note that 40 fC reads 929 mV rather than
 
 .. image:: figures/snr.png
 
-The run took 43 s (37 s of model bench, 6.5 s of reads at the model's own
-20 ns update). The picture is drawn by model/snr.gp from the run's data
+Two runs took 43 and 52 s (37 and 43 s of model bench, 6.5 and 8.2 s of reads
+at the model's own 20 ns update) and gave the same figures. The picture is drawn by model/snr.gp from the run's data
 (build/snr/snr.dat and build/snr/snr_curve.dat), both in ``make snr``.
 
 Open points
