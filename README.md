@@ -117,8 +117,9 @@ The project needs, on the machine: ngspice 45, the SKY130 kit (sky130A) under
 `PDK_ROOT`, Magic, Netgen, KLayout, `tclsh`, GNU make, `taskset` (util-linux) and
 `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages (tcl,
 make, util-linux, and Icarus Verilog for the model bench) where they are missing and
-checks for the rest. `make figures`, `make fpn` and `make snr`, which CI does not run,
-install gnuplot (Debian's gnuplot-nox) when it is missing.
+checks for the rest. The model and its tests run in Icarus Verilog (`iverilog`, `vvp`).
+`make figures`, `make fpn` and `make snr`, which CI does not run, draw their pictures with
+gnuplot and install it (Debian package gnuplot-nox) where it is missing.
 
 One command reads a typical pixel and prints its figures:
 
@@ -144,10 +145,10 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | spice/ | one block a file: ota, bias, cmfb, refs, cap_array, offset_dac, switches, booster, cds, drivers, and the top, column |
 | layout/ | Magic Tcl scripts of the drawn blocks, their shared drawing helpers (lib/draw.tcl) and the PNG script |
 | benches/ | ngspice decks (read, settle, inl, parasitic, noise, stability, startup, dac, stress, gain steps, headroom), the model's block decks (benches/model), the crossings configuration and fixtures (lines, phases, bias source, next stage) |
-| model/ | the real-number SystemVerilog model of the column, its read testbench and its command bench |
+| model/ | the real-number SystemVerilog model of the column, its read testbench, its command bench, the model reader that trims model columns in lockstep, and the scripts of the model records |
 | trim/ | the production trim procedure, its command bench and its README |
-| tests/ | tests of the trim procedure, the noise weighting and the stress script, their cases, and planted faults |
-| doc/ | datasheet, model, design review, design failures, crossings, trim runs, line model, figures and the scripts that draw the curves |
+| tests/ | tests of the trim procedure, the model and its reader, the noise weighting, the curve scripts and the stress script, their cases, and planted faults |
+| doc/ | datasheet, model, model records, design review, design failures, crossings, trim runs, line model, figures and the scripts that draw the curves |
 
 ## Make targets
 
@@ -164,6 +165,8 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 | crossings | each block's shortest bench at slow and cold with cap low and at fast and hot with 1.71 V (doc/crossings.rst) |
 | trim-planted | trim with a planted offset of +58 and -58 mV, held at ss_cold and ff_hot (doc/trim_runs.rst) |
 | montecarlo | 30 fixed-seed mismatch samples of the trim and parasitic benches at tt (doc/trim_runs.rst) |
+| fpn | column fixed-pattern noise of 1024 model columns trimmed by the production procedure, and its picture (doc/model_records.rst); not run by CI |
+| snr | signal-to-noise of a model column from 0.1 to 40 fC and the dynamic range, and its picture (doc/model_records.rst); not run by CI |
 | benchmark | one 10 us read on one core, timed |
 
 ## Run times
