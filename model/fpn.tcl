@@ -18,10 +18,11 @@ namespace eval ::fpn {
     variable gain_limit_pct 0.5
 
     # Spreads of make montecarlo, 30 fixed-seed mismatch samples at tt on the extracted core:
-    # untrimmed offset, untrimmed gain through the test capacitor, and DAC step (0.0522 mV on 3.86 mV)
-    variable offset_sigma_mv 0.599
+    # untrimmed offset, untrimmed gain through the test capacitor, and the DAC step over
+    # OFS 0 to 31 (0.0071 mV on 3.766 mV)
+    variable offset_sigma_mv 0.647
     variable gain_sigma_pct 0.134
-    variable dac_sigma_pct 1.35
+    variable dac_sigma_pct 0.19
 
     variable mismatch_seed 1
     variable noise_seed 2

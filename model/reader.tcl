@@ -68,8 +68,8 @@ proc ::reader::seed {base column run} {
 
 # A column with a charge on IN_S at PH_INJ worth offset_mv of VOUT at GAIN 4 and the given
 # VDD. The charge goes on DAC_SS0 and DAC_DS0 alike, so that it is there at every OFS and
-# leaves the DAC's steps alone. The model's OFFSET cannot be used for this, because it is
-# added in both halves of the double sampling and leaves VOUT where it was.
+# leaves the DAC's steps alone. A mismatch of the switches' injected charge lands on Cf as
+# such a charge, so it scales with the gain code, where the model's OFFSET would not.
 proc ::reader::with_offset {column offset_mv vdd} {
     set cf [dict get $column CF4]
     set loop [expr {1.0 / (1.0 + ([dict get $column C_LINE] + [dict get $column C_INPUT]) / ([dict get $column A0] * $cf))}]
