@@ -59,18 +59,18 @@ core, Trim runs, Mismatch samples):
 =========================================  =========  ==============================================
 error                                      sigma      applied to the column as
 =========================================  =========  ==============================================
-untrimmed offset                           0.599 mV   a charge on IN_S at PH_INJ (below)
+untrimmed offset                           0.647 mV   a charge on IN_S at PH_INJ (below)
 untrimmed gain through the test capacitor  0.134%     every CFk divided by 1 + g
-DAC step                                   1.35%      all twenty DAC weights times 1 + d
-                                                      (0.0522 mV on 3.86 mV)
+DAC step over OFS 0 to 31                  0.19%      all twenty DAC weights times 1 + d
+                                                      (0.0071 mV on 3.766 mV)
 =========================================  =========  ==============================================
 
-The offset is not put on the model's OFFSET parameter, because the model adds
-OFFSET in both halves of the double sampling, where it cancels (see Open
-points). We add the charge instead to DAC_SS0 and DAC_DS0 alike, so that it
-reaches IN_S at every OFS code and leaves every DAC step as it was. The
-charge is sized for the drawn offset at GAIN 4 and 1.80 V. The columns drew
-0.593 mV, 0.136% and 1.377%. For these runs the model updates its settling
+The offset goes on as a charge rather than on the model's OFFSET, because a
+mismatch of the switches' injected charge lands on Cf as a charge and scales
+with the gain code. We add it to DAC_SS0 and DAC_DS0 alike, so that it reaches
+IN_S at every OFS code and leaves every DAC step as it was. The charge is sized
+for the drawn offset at GAIN 4 and 1.80 V. The columns drew 0.640 mV, 0.136%
+and 0.194%. For these runs the model updates its settling
 every 100 ns instead of 20 ns, because the held levels settle long before
 they are sampled (TAU 0.23 us against the 3 us of PH_SHS). On 1024 columns
 this moved no read by more than 0.25 uV and ran four times faster.
@@ -82,51 +82,55 @@ model's read noise of 0.978 mV rms during trim. Percentages of VOUT are of the
 ===================================  ===================  ===================
 figure                               power-up codes       trimmed codes
 ===================================  ===================  ===================
-dark VOUT, spread across columns     0.594 mV (0.059%)    1.669 mV (0.167%)
-dark VOUT, mean                      +1.950 mV            +0.022 mV
-20 fC VOUT, spread across columns    0.859 mV (0.086%)    2.090 mV (0.209%)
-20 fC VOUT, mean                     466.13 mV            465.97 mV
-20 fC less dark, spread              0.631 mV (0.063%)    1.377 mV (0.138%)
-largest dark VOUT                    3.87 mV              3.08 mV
-columns with dark VOUT over 3 mV     44                   1
-test-step gain error, mean           -0.373%              +0.009%
-test-step gain error, spread         0.135%               0.296%
-largest test-step gain error         0.795%               0.584%
-columns over 0.5%                    180                  7
+dark VOUT, spread across columns     0.640 mV (0.064%)    1.515 mV (0.151%)
+dark VOUT, mean                      +1.949 mV            -0.088 mV
+20 fC VOUT, spread across columns    0.891 mV (0.089%)    1.973 mV (0.197%)
+20 fC VOUT, mean                     466.12 mV            465.83 mV
+20 fC less dark, spread              0.631 mV (0.063%)    1.295 mV (0.130%)
+largest dark VOUT                    4.01 mV              2.30 mV
+columns with dark VOUT over 3 mV     63                   0
+test-step gain error, mean           -0.373%              +0.001%
+test-step gain error, spread         0.135%               0.278%
+largest test-step gain error         0.795%               0.436%
+columns over 0.5%                    180                  0
 ===================================  ===================  ===================
 
 Every one of the 1024 columns was trimmed and none was refused. The codes
-went to OFS 15 (510 columns) and 16 (514), and to GAIN 3 (525) and 4 (499).
+went to OFS 15 (539 columns) and 16 (485), and to GAIN 3 (515) and 4 (509).
 
 In plain words, the trim takes the mean offset from 1.95 mV to nearly zero
-and the mean gain error from -0.37% to nearly zero, but it nearly triples the
+and the mean gain error from -0.37% to nearly zero, and brings every column
+within the specification's trimmed limits, but it more than doubles the
 fixed-pattern noise. The reason is where the typical column lies. Its dark
 read at OFS 16 is 1.95 mV and the DAC step is 3.77 mV (model bench
 dac_step_mv), so it sits almost exactly half a step from both OFS 15 and
-OFS 16, and the untrimmed spread of 0.6 mV is small against the step. About
+OFS 16, and the untrimmed spread of 0.64 mV is small against the step. About
 half of the columns then trim to near +1.9 mV and the other half to near
--1.9 mV, and the spread of the dark read grows from the mismatch's 0.6 mV to
-the quantization's 1.7 mV. The gain does the same between GAIN 3 and 4,
+-1.9 mV, and the spread of the dark read grows from the mismatch's 0.64 mV to
+the quantization's 1.5 mV. The gain does the same between GAIN 3 and 4,
 which lie about 0.37% on either side of the typical column, against a
 spread of 0.13%. The map shows the two bands of trimmed columns on either
 side of the narrow untrimmed band:
 
 .. image:: figures/fpn_map.png
 
-Read noise moves some choices as well. The procedure chooses between two
-neighbouring codes by single reads, and for 245 columns a neighbouring OFS
-would have left a smaller offset (by 0.52 mV on average, 2.33 mV at most),
-for 169 columns a neighbouring GAIN a smaller gain error (by 0.096% on
-average, 0.42% at most). This leaves one column at 3.08 mV, over the
-specification's offset_trimmed limit of 3 mV, and seven columns over its
-gain_trimmed limit of 0.5%, the worst at 0.584%. The procedure's own
-averaged final reads see these residuals. They agree with the noise-free
-reads within 0.190 mV and 0.030% rms, as 26 reads of 0.978 mV predict
-(0.19 mV), but the procedure reports them without refusing the column.
+Read noise still moves a few choices. For 95 columns a neighbouring OFS would
+have left a smaller offset (by 0.24 mV on average, 0.71 mV at most), and for
+67 columns a neighbouring GAIN a smaller gain error (by 0.035% on average,
+0.127% at most). The procedure's own averaged final reads agree with the
+noise-free reads within 0.194 mV and 0.030% rms, as 26 reads of 0.978 mV
+predict (0.19 mV). An earlier procedure, which chose between neighbouring
+codes by single confirm reads, left one column of 1024 over 3 mV and seven
+over 0.5% in the same record; the procedure now chooses by its averaged
+prediction and lets a confirm read overturn it only beyond 3 sigmas of noise.
 
-Two runs took 173 and 198 s on an 8-core machine that was not idle (38 and
-45 s of model bench, 126 and 142 s of trim, 9 and 10 s of noise-free reads),
-on two cores at most, and gave the same figures. The map is drawn by model/fpn_map.gp from the run's data
+A lower fixed pattern would need the typical column on a code rather than
+between two, for example half a step of fixed charge on one side of the DAC,
+which the specification's symmetric range of +/-62 mV in 4 mV steps does not
+give. Nothing in the design was changed for this record.
+
+The run took 186 s on an 8-core machine that was not idle (134 s of trim and
+10 s of noise-free reads after the model bench), on two cores at most. The map is drawn by model/fpn_map.gp from the run's data
 (build/fpn/fpn_map.dat), both in ``make fpn``.
 
 Signal-to-noise
@@ -195,15 +199,7 @@ at the model's own 20 ns update) and gave the same figures. The picture is drawn
 Open points
 -----------
 
-The model's OFFSET parameter does not move VOUT. The model adds it to the
-level the loop heads for in the reset phase as well as in the signal phase,
-so the double sampling takes it out again. The project's tests keep this as
-a listed miss (column-offset), and the fixed-pattern record puts each
-column's offset on its DAC weights instead.
-
 With the spreads of the 30 mismatch samples, the trim leaves more
-fixed-pattern noise than the untrimmed column has, in the dark (1.67 against
-0.59 mV) and at 20 fC (2.09 against 0.86 mV). It also leaves one column of
-1024 over the offset_trimmed limit and seven over the gain_trimmed limit,
-because a single read decides between neighbouring codes. Nothing in the
-procedure or the design has been changed for these records.
+fixed-pattern noise than the untrimmed column has, in the dark (1.52 against
+0.64 mV) and at 20 fC (1.97 against 0.89 mV), while every column meets the
+trimmed limits. The design was not changed for these records.
