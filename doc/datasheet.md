@@ -116,6 +116,11 @@ silent in transient.
 | gain trim step | between neighbouring codes, tt | 0.74 | | 0.92 | % | `make gain-steps`, extracted |
 | largest device voltage | row after an over-range read | 1.94 | 1.99 | 2.04 | V | stress, extracted |
 | model against transistors | 20 fC read | +0.24 | +0.24 | +0.43 | mV | model, extracted against the model |
+| column fixed-pattern noise, dark, untrimmed | 1024 columns, tt | | 0.64 | | mV rms | `make fpn`, model |
+| column fixed-pattern noise, dark, trimmed | 1024 columns, tt | | 1.52 | | mV rms | `make fpn`, model |
+| column fixed-pattern noise at 20 fC, trimmed | 1024 columns, tt | | 1.97 | | mV rms | `make fpn`, model |
+| signal-to-noise at full scale | 40 fC, shot and read noise, tt | | 52.0 | | dB | `make snr`, model |
+| dynamic range | 1.0 V over the dark read noise, tt | | 60.2 | | dB | noise, extracted (60.7 dB over 200 model reads, `make snr`) |
 
 The test-step gains at GAIN = 0 to 7 are +2.97, +2.08, +1.16, +0.31, -0.43, -1.27, -2.12 and
 -2.93% at tt (`make gain-steps`). A column whose gain at GAIN 4 lies from -3.79 to +3.08%
@@ -162,5 +167,11 @@ column has no pitch or total area.
   reach, -15.5 to +16.5 steps (-58.4 to +62.1 mV at tt).
 - The bootstrapped auto-zero switch's booster puts up to 2.04 V across a device at ff_hot,
   over the 1.95 V that the project holds every device to.
+- Trimming each column adds fixed pattern. The untrimmed typical column reads +1.95 mV at the
+  power-up codes, half a DAC step from both OFS 15 and 16, and its test gain lies 0.37% from
+  both GAIN 3 and 4, while mismatch spreads the columns by only 0.64 mV and 0.13%. Trimmed
+  columns therefore split into two bands, and the dark fixed pattern of 1024 model columns
+  grows from 0.64 to 1.52 mV rms, though every column meets the trimmed limits
+  (doc/model_records.rst).
 - The noise figure is an estimate from .noise. Leakage on the lines makes no noise in
   ngspice's models; at a few pA it adds about 3 uV.
