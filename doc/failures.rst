@@ -416,3 +416,25 @@ step at 3.89 mV against the dac bench's 3.75 mV; stepped apart it gives 3.77 mV.
 Attempt 2 above (the first-node rails spread apart) gained at most 0.2%, so the
 rest of the coupling lies elsewhere in the interleaved array. Where exactly was
 not traced, and no shield was drawn.
+
+Model offset taken out by the double sampling
+---------------------------------------------
+
+The first model added its OFFSET to the level the loop heads for from the start
+of PH_AMP, so the reset pair held it as well as the signal pair and VOUT did
+not move (3 mV read 0.00 mV, tests/model). Fix: the offset enters with the
+transfer at PH_INJ and leaves at PH_RST, so only the signal sample holds it.
+
+Trim codes chosen by single noisy reads
+---------------------------------------
+
+The procedure chose between neighbouring codes by their single confirm reads.
+With a seeded noisy reader a known column on OFS 20 drew a confirm read 2.8
+sigmas high, read its neighbour and kept the worse code (4 of 2000 runs at
+1.0 mV rms, 112 of 2000 at 1.5 mV), and ``make fpn`` left one of 1024 model
+columns over 3 mV and seven over 0.5%. The averages predict the residuals to
+0.3 mV and 0.05%, one read only to the read noise. Fix: the averaged prediction
+chooses both codes, and a confirm read overturns it only when it lies more than
+3 sigmas of read noise from its prediction. The noisy reader then puts 100 of
+100 columns within the rows at 1.0 and 1.5 mV rms, and ``make fpn`` none over
+the limits.
