@@ -55,13 +55,13 @@ parameter       from                                                      tt    
 ==============  ========================================================  ==========  ==========  ==========
 C_f(4)          cap_array alone: feedback plates stepped apart by a       43.02 fF    51.41 fF    35.72 fF
                 20 fC read's swing, charge into the held inputs
-C_f(0..7)       the same at each gain code                                41.59 to    see run     see run
-                                                                          44.13 fF
+C_f(0..7)       the same at each gain code                                41.59 to    49.64 to    34.58 to
+                                                                          44.13 fF    52.77 fF    36.61 fF
 C_TEST          cap_array alone: test plate stepped VDD to VSS            21.46 fF    25.71 fF    17.77 fF
 w_SS, w_SD,     offset_dac alone: one bit of one side stepped at a time,  3.77 mV     3.64 mV     3.87 mV
 w_DD, w_DS      charge into both held inputs (mean step per code)
-C_LINE          line fixture with its row selected, .ac                   1.054 pF
-C_INPUT         cap_array, offset_dac and ota inputs, each alone          0.659 pF
+C_LINE          line fixture with its row selected, .ac                   1.054 pF    1.062 pF    1.046 pF
+C_INPUT         cap_array, offset_dac and ota inputs, each alone          0.659 pF    0.692 pF    0.631 pF
 A0              ota alone on its bias, DC loop stepping the outputs over  88.1 dB     87.2 dB     88.4 dB
                 full scale (-0.66 to +0.34 V)
 TAU             ota alone (g_m, C_out) with the 1.5 pF hold cap           226 ns      189 ns      282 ns
@@ -89,8 +89,9 @@ The bench reads two dark rows and a 20 fC row at the power-up codes (OFS 16,
 GAIN 4) through the whole column on transistors (benches/model/read.sp), and
 the same rows through the model without its noise, because the transient has
 none. model.error_mv is the model's 20 fC read less the transistors'. The locked
-row allows 5 mV. Figures from ``signoff sim signoff/readout.toml model`` at each
-corner, on the extracted core:
+row allows 5 mV. Figures from the sign-off run (``signoff run
+signoff/readout.toml`` in ``.ci/run`` on a clean clone), on the extracted core;
+the parameters above are from the same run:
 
 ==========  ===============  ===============  ==========  =====================
 corner      transistors      model            error       dark read, model less
@@ -102,15 +103,18 @@ ff_hot      560.54 mV        560.97 mV        +0.43 mV    +0.50 mV
 ==========  ===============  ===============  ==========  =====================
 
 The model's dark read is the DAC's charge at OFS 16 (+1.96 mV at tt). At ff_hot
-the transistors read 0.5 mV less, which the model does not carry: leakage at
-85 C on the floating bridge and hold nodes. The model's own noise over 200 seeded
+the transistors read 0.5 mV less. The model carries no leakage, which grows at
+85 C on the floating bridge and hold nodes and is the likeliest cause; it was
+not traced further. The model's own noise over 200 seeded
 dark rows reads 0.969, 0.783 and 1.220 mV against its parameter of 0.978, 0.790
 and 1.231 mV.
 
 The planted fault ``signal_precharge_phase`` (tests/faults) gates the signal
 pair's pre-charge switches with the signal-sample phase, a slip in a block that
-the model takes nothing from. The transistors then read 209.8 mV at tt against
-the model's 466.2 mV, and the model row fails.
+the model takes nothing from. In the same sign-off run the transistors then
+read 209.8, 217.1 and 190.8 mV at tt, ss_cold and ff_hot against the model's
+466.2, 390.3 and 561.0 mV, errors of 256, 173 and 370 mV, and the model row
+catches the fault at every corner.
 
 What the model leaves out
 -------------------------
