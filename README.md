@@ -173,5 +173,6 @@ specification's limits in `signoff/readout.limits.toml`. Only a last line of
 
 `make benchmark` times one 10 us read at tt on one core, the whole `signoff sim` command
 included: 8.7 and 8.8 s in two runs on an idle 8-core machine. The whole CI run
-(`.ci/run` on a clean clone: tests, layouts and every sign-off configuration) took
-525 s on the same machine (`CI time` printed by the run, 8 min 45 s wall clock).
+(`.ci/run` on a clean clone: tests, layouts and every sign-off configuration, the model
+bench and its planted fault included) took 639 s on the same machine (`CI time` printed by
+the run), of which the readout configuration took 518 s.

@@ -88,7 +88,8 @@ selects never overlap. Both held pairs are valid together from 5.5 us to 10.6 us
 
 Minimum and maximum are over the three corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C,
 cap high) and ff_hot (1.89 V, 85 C, cap low); typical is tt. Unless a line says otherwise the
-figures are from `signoff run signoff/readout.toml`, the project's sign-off run, with the OTA,
+figures are from `signoff run signoff/readout.toml`, the project's sign-off run in `.ci/run`
+on a clean clone, with the OTA,
 CMFB, offset DAC and feedback array drawn and extracted (capacitance only) and the other
 blocks from their schematics. Noise is an estimate from .noise, because ngspice's devices are
 silent in transient.
