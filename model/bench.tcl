@@ -206,8 +206,9 @@ proc ::model::columns_file {path noise} {
     write_file $path $text
 }
 
-# Runs the model over rows {ofs gain test charge_s_fc charge_d_fc} and returns VOUT of each in mV
-proc ::model::run {folder rows noise vdd} {
+# Runs the model over rows {ofs gain test charge_s_fc charge_d_fc} and returns VOUT of each in mV.
+# The plusargs go to the testbench, for example a parasitic current.
+proc ::model::run {folder rows noise vdd {plusargs {}}} {
     variable root
     file mkdir $folder
     columns_file [file join $folder columns.svh] $noise
@@ -223,7 +224,7 @@ proc ::model::run {folder rows noise vdd} {
             [file join $root model column.sv] [file join $root model rows_tb.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n $binary +rows=[file join $folder rows.txt] +vdd=$vdd} output]} {
+    if {[catch {exec vvp -n $binary +rows=[file join $folder rows.txt] +vdd=$vdd {*}$plusargs} output]} {
         error "vvp failed: $output"
     }
     set reads {}
@@ -286,6 +287,18 @@ proc ::model::main {} {
     set model_dark [lindex $reads 1]
     set model_read [lindex $reads 2]
 
+    # Parasitic current between the samples: the parasitic bench's rows on transistors, and
+    # the same dark rows through the model with 1 nA into both lines, then into LINE_S only
+    set log [simulate [file join $dir parasitic] parasitic [assemble benches/parasitic.sp $header $netlist]]
+    set parasitic [figures $log {shift_mv one_sided_mv} "transistor parasitic read"]
+    set dark_rows [lrepeat 3 {16 4 0 0.0 0.0}]
+    set both [run [file join $dir model_parasitic_both] $dark_rows 0 $vdd \
+        {+parasitic_row=2 +parasitic_s_na=1 +parasitic_d_na=1}]
+    set one [run [file join $dir model_parasitic_one] $dark_rows 0 $vdd \
+        {+parasitic_row=2 +parasitic_s_na=1 +parasitic_d_na=0}]
+    set model_shift [expr {[lindex $both 2] - [lindex $both 1]}]
+    set model_one_sided [expr {[lindex $one 2] - [lindex $one 1]}]
+
     # the model's own noise over dark rows, against its parameter
     set rows [lrepeat $noise_rows {16 4 0 0.0 0.0}]
     set reads [run [file join $dir model_noise] $rows 1 $vdd]
@@ -305,6 +318,11 @@ proc ::model::main {} {
     lappend lines [format "transistor_read_mv = %.4f" [dict get $transistor transistor_read_mv]]
     lappend lines [format "model_dark_mv = %.4f" $model_dark]
     lappend lines [format "transistor_dark_mv = %.4f" [dict get $transistor transistor_dark_mv]]
+    lappend lines [format "parasitic_model_mv = %.4f" $model_shift]
+    lappend lines [format "parasitic_transistor_mv = %.4f" [dict get $parasitic shift_mv]]
+    lappend lines [format "one_sided_model_mv = %.4f" $model_one_sided]
+    lappend lines [format "one_sided_transistor_mv = %.4f" [dict get $parasitic one_sided_mv]]
+    lappend lines [format "one_sided_error_mv = %.4f" [expr {$model_one_sided - [dict get $parasitic one_sided_mv]}]]
     lappend lines [format "model_noise_mv = %.4f" [expr {sqrt($square)}]]
     lappend lines [format "noise_parameter_mv = %.4f" [expr {[dict get $parameters NOISE] * 1e3}]]
     lappend lines [format "noise_amplifier_mv = %.4f" [dict get $measured noise amplifier_rms_mv]]

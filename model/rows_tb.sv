@@ -1,6 +1,8 @@
 // Read sequence for columns of the model: one 10 us row after another with the bench's phases.
 // Each row of rows.txt gives a column's codes and the pixel charge on each line; every row's
-// VOUT is printed 9 us into the row, as the transistor benches take it.
+// VOUT is printed 9 us into the row, as the transistor benches take it. A parasitic current
+// into the lines (+parasitic_row, +parasitic_s_na, +parasitic_d_na) flows in one row from
+// PH_SHR's fall to PH_SHS's fall, as in the parasitic bench.
 `timescale 1ns / 1ps
 
 module rows_tb;
@@ -82,14 +84,22 @@ module rows_tb;
         end
     endtask
 
-    task automatic set_lines(input integer row, input logic on);
+    // parasitic current into each line, the opposite sign of light
+    integer parasitic_row;
+    real parasitic_s, parasitic_d;
+    logic parasitic_on;
+
+    task automatic set_lines(input integer row, input logic pixel_on);
         for (k = 0; k < COLUMNS; k++) begin
-            if (on && row < rows_of[k]) begin
+            line_s[k] = 0.0;
+            line_d[k] = 0.0;
+            if (pixel_on && row < rows_of[k]) begin
                 line_s[k] = row_charge_s[k][row] * 1e-15 / (TRANSFER_NS * 1e-9);
                 line_d[k] = row_charge_d[k][row] * 1e-15 / (TRANSFER_NS * 1e-9);
-            end else begin
-                line_s[k] = 0.0;
-                line_d[k] = 0.0;
+            end
+            if (parasitic_on && row == parasitic_row) begin
+                line_s[k] -= parasitic_s * 1e-9;
+                line_d[k] -= parasitic_d * 1e-9;
             end
         end
     endtask
@@ -98,6 +108,10 @@ module rows_tb;
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.80;
+        if (!$value$plusargs("parasitic_row=%d", parasitic_row)) parasitic_row = -1;
+        if (!$value$plusargs("parasitic_s_na=%f", parasitic_s)) parasitic_s = 0.0;
+        if (!$value$plusargs("parasitic_d_na=%f", parasitic_d)) parasitic_d = 0.0;
+        parasitic_on = 0;
         vss = 0.0;
         ibias = 5e-6;
         {ph_rst, ph_amp, ph_shr, ph_shs, ph_inj} = 5'b0;
@@ -117,14 +131,22 @@ module rows_tb;
             #200 ph_rst = 0;
             #50 ph_amp = 1;
             #50 ph_shr = 1;
-            #1800 ph_shr = 0;
+            #1800 begin
+                ph_shr = 0;
+                parasitic_on = 1;
+                set_lines(row, 0);
+            end
             #100 begin
                 ph_shs = 1;
                 ph_inj = 1;
                 set_lines(row, 1);
             end
             #(TRANSFER_NS) set_lines(row, 0);
-            #(3000 - TRANSFER_NS) ph_shs = 0;
+            #(3000 - TRANSFER_NS) begin
+                ph_shs = 0;
+                parasitic_on = 0;
+                set_lines(row, 0);
+            end
             #3500;
             for (k = 0; k < COLUMNS; k++) begin
                 if (row < rows_of[k]) begin

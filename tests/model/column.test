@@ -19,13 +19,17 @@ proc known_parameters {args} {
 }
 
 proc model_reads {rows noise args} {
+    model_reads_with {} $rows $noise {*}$args
+}
+
+proc model_reads_with {plusargs rows noise args} {
     set folder [file join [::tcltest::temporaryDirectory] model-[incr ::model_runs]]
     file mkdir $folder
     set parameters [known_parameters {*}$args]
     set sources [dict map {name value} $parameters {string cat "known"}]
     set ::env(SIGNOFF_CORNER) test
     ::model::parameter_file [file join $folder model_params.svh] $parameters $sources {}
-    lmap value [::model::run [file join $folder run] $rows $noise 1.80] {format %.3f $value}
+    lmap value [::model::run [file join $folder run] $rows $noise 1.80 $plusargs] {format %.3f $value}
 }
 set ::model_runs 0
 
@@ -80,3 +84,12 @@ test column-noise "read noise of 1 mV rms over 200 seeded dark rows" -body {
 test column-noise-off "the same rows without noise all read 2 mV" -body {
     lsort -unique [model_reads [lrepeat 20 {16 4 0 0 0}] 0 NOISE 1e-3]
 } -result {2.000}
+
+test column-parasitic-both "1 nA into both lines between the samples is common mode and moves nothing" -body {
+    model_reads_with {+parasitic_row=1 +parasitic_s_na=1 +parasitic_d_na=1} {{16 4 0 0 0} {16 4 0 0 0}} 0 TAU 1e-9
+} -result {2.000 2.000}
+
+test column-parasitic-one-sided "1 nA into LINE_S alone for 3.1 us takes 3.1 fC, -77.5 mV on 40 fF" -body {
+    model_reads_with {+parasitic_row=1 +parasitic_s_na=1} {{16 4 0 0 0} {16 4 0 0 0}} 0 TAU 1e-9
+} -result {2.000 -75.500}
+
