@@ -351,6 +351,36 @@ Found while building
        doc/failures.rst).
      - read bench overrange_dark_mv 0.012, 0.012, 0.001 mV at tt, ss_cold,
        ff_hot.
+   * - B9
+     - The two sides' DAC bridges couple in the drawn array, so a side's
+       plates put 0.7 to 3.6% of their charge on the other input and the
+       low step loses about 2.9%. A model DAC deck that stepped both sides
+       together hid it.
+     - minor
+     - The model's DAC deck steps one side at a time and the model carries
+       the cross terms; the drawn array is unchanged (DAC rows open).
+     - model bench dac_step_mv 3.77 mV at tt against the dac bench's span
+       of 3.77 mV a code.
+   * - B10
+     - The typical untrimmed column lies half a DAC step from OFS 15 and 16
+       and 0.37% from GAIN 3 and 4, against a mismatch spread of 0.64 mV and
+       0.13%, so trimming each column splits the columns into two bands and
+       raises the dark fixed pattern of 1024 model columns from 0.64 to
+       1.52 mV rms.
+     - minor
+     - No fix: centring the column on a code needs half a step of fixed DAC
+       charge, which the symmetric +/-62 mV range does not give. Every
+       column still meets the trimmed rows. Stated in the datasheet.
+     - ``make fpn`` (doc/model_records.rst).
+   * - B11
+     - The trim chose between neighbouring codes by single confirm reads,
+       so read noise took the worse code (one of 1024 model columns over
+       3 mV, seven over 0.5%).
+     - minor
+     - The averaged prediction chooses, and a confirm read overturns it only
+       beyond 3 sigmas of noise.
+     - procedure tests with the noisy reader (100 of 100 at 1.0 and
+       1.5 mV rms); ``make fpn``, none over the limits.
 
 Drawn blocks
 ------------
