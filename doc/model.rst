@@ -8,7 +8,9 @@ supply are reals. A line carries the current that its pixels draw off it (light
 is positive), so a pixel's charge is the integral of that current while its row
 is selected. It runs in Icarus (``iverilog -g2012``). model/rows_tb.sv reads any
 number of columns row after row with the bench's phases and prints each row's
-VOUT 9 us into the row, as the transistor benches take it.
+VOUT 9 us into the row, as the transistor benches take it. A parasitic current
+into the lines can be given for one row (plusargs +parasitic_row, +parasitic_s_na
+and +parasitic_d_na), flowing from PH_SHR's fall to PH_SHS's fall.
 
 Equations
 ---------
@@ -108,6 +110,25 @@ the transistors read 0.5 mV less. The model carries no leakage, which grows at
 not traced further. The model's own noise over 200 seeded
 dark rows reads 0.969, 0.783 and 1.220 mV against its parameter of 0.978, 0.790
 and 1.231 mV.
+
+The bench also runs the parasitic bench's rows on transistors and the same dark
+rows through the model, with 1 nA into both lines and then into LINE_S only from
+PH_SHR's fall to PH_SHS's fall (``signoff sim signoff/readout.toml model`` at
+each corner, after the sign-off run above):
+
+==========  ======================  ======================  ==========
+corner      both lines, model and   LINE_S only,            LINE_S only,
+            transistors             transistors             model less
+                                                            transistors
+==========  ======================  ======================  ==========
+tt          0 and +0.055 mV         -65.97 mV               -0.97 mV
+ss_cold     0 and +0.037 mV         -55.74 mV               -0.99 mV
+ff_hot      0 and +0.050 mV         -78.23 mV               -0.80 mV
+==========  ======================  ======================  ==========
+
+Double sampling cancels what reaches both lines. On one line the 3.1 fC lands on
+Cf, and the output follows the ramp one time constant behind, which takes about
+7% off the held level in both.
 
 The planted fault ``signal_precharge_phase`` (tests/faults) gates the signal
 pair's pre-charge switches with the signal-sample phase, a slip in a block that
