@@ -144,7 +144,7 @@ designer could make, and each must make its row fail:
 | fault | patch | must fail | status |
 |---|---|---|---|
 | signal_precharge_phase | the signal pair's pre-charge switches gated by PH_SHS's buffer instead of PH_SHR's (hold pairs) | model, which takes nothing from the hold pairs | caught at every corner (errors of 173 to 370 mV) |
-| test_plate_tied_high | the test plate's gating tied to VDD (drivers) | function, the dark read | caught at tt (0.90 V dark read) |
+| test_plate_tied_high | the test plate's gating tied to VDD (drivers) | function, the dark read | a read-bench run at tt reads 0.90 V dark; the sign-off reruns the row at every corner |
 | feedback_three_units | side S's feedback with three units in the schematic | function_tt | open: function_tt fails without it, and the drawn array replaces the schematic |
 | missing_input_via (signoff/offset_dac.toml) | a via2 left out on IN_D of the drawn DAC | lvs | caught |
 
