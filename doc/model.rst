@@ -113,8 +113,7 @@ and 1.231 mV.
 
 The bench also runs the parasitic bench's rows on transistors and the same dark
 rows through the model, with 1 nA into both lines and then into LINE_S only from
-PH_SHR's fall to PH_SHS's fall (``signoff sim signoff/readout.toml model`` at
-each corner, after the sign-off run above):
+PH_SHR's fall to PH_SHS's fall (the same sign-off run):
 
 ==========  ======================  ======================  ==========
 corner      both lines, model and   LINE_S only,            LINE_S only,

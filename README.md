@@ -144,7 +144,7 @@ designer could make, and each must make its row fail:
 | fault | patch | must fail | status |
 |---|---|---|---|
 | signal_precharge_phase | the signal pair's pre-charge switches gated by PH_SHS's buffer instead of PH_SHR's (hold pairs) | model, which takes nothing from the hold pairs | caught at every corner (errors of 173 to 370 mV) |
-| test_plate_tied_high | the test plate's gating tied to VDD (drivers) | function, the dark read | a read-bench run at tt reads 0.90 V dark; the sign-off reruns the row at every corner |
+| test_plate_tied_high | the test plate's gating tied to VDD (drivers) | function, the dark read | caught at every corner (dark reads of 0.85 to 0.94 V) |
 | feedback_three_units | side S's feedback with three units in the schematic | function_tt | open: function_tt fails without it, and the drawn array replaces the schematic |
 | missing_input_via (signoff/offset_dac.toml) | a via2 left out on IN_D of the drawn DAC | lvs | caught |
 
@@ -184,5 +184,5 @@ designer could make, and each must make its row fail:
 `make benchmark` times one 10 us read at tt on one core, the whole `signoff sim` command
 included: 8.7 and 8.8 s in two runs on an idle 8-core machine. The whole CI run
 (`.ci/run` on a clean clone: tests, layouts and every sign-off configuration, the model
-bench and its planted fault included) took 639 s on the same machine (`CI time` printed by
-the run), of which the readout configuration took 518 s.
+bench and the planted faults included) took 652 s on the same machine (`CI time` printed by
+the run), of which the readout configuration took 538 s.
