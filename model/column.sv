@@ -205,6 +205,7 @@ module column #(
             out_s = swing_s + (out_s - swing_s) * $exp(-TICK * 1e-9 / TAU);
             out_d = swing_d + (out_d - swing_d) * $exp(-TICK * 1e-9 / TAU);
         end
+        track();
     end
 
     // Read noise
@@ -218,7 +219,8 @@ module column #(
 
     // Hold pairs
     // The reset pair is pre-charged to VPRE in PH_RST and the signal pair in PH_SHR; each then
-    // tracks its sample phase and holds at its fall.
+    // tracks its sample phase and holds at its fall. The outputs' own update calls the
+    // tracking, so a hold always follows the outputs of the same tick.
     initial begin
         rst_s = 0.0;
         rst_d = 0.0;
@@ -226,8 +228,7 @@ module column #(
         sig_d = 0.0;
     end
 
-    always begin
-        #(TICK);
+    task automatic track();
         if (ph_rst) begin
             rst_s = vpre_s;
             rst_d = vpre_d;
@@ -242,7 +243,7 @@ module column #(
             sig_s = out_s;
             sig_d = out_d;
         end
-    end
+    endtask
 
     always @(negedge ph_shr) begin
         rst_s = out_s + noise();
