@@ -99,33 +99,29 @@ montecarlo:
 # Model records, not run by CI. Each makes its own model bench run at tt on one ngspice
 # thread, then runs Icarus in two jobs, so neither takes more than two cores.
 
-# column fixed-pattern noise of 1024 model columns, before and after the production trim
-fpn: layout gnuplot-nox
-	rm -rf build/fpn
+# One record: the model bench at tt, then the record's script and its picture.
+# $(1) is the record (model/$(1).tcl), $(2) the gnuplot variables and $(3) its script.
+define model_record
+	rm -rf build/$(1)
 	mkdir -p build
 	@start=$$(date +%s); \
-	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/fpn/model > build/fpn.model.log 2>&1 \
-	  || { tail -20 build/fpn.model.log; exit 1; }; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/$(1)/model > build/$(1).model.log 2>&1 \
+	  || { tail -20 build/$(1).model.log; exit 1; }; \
 	echo "model bench: $$(( $$(date +%s) - start )) s"; \
-	tclsh model/fpn.tcl build/fpn/model/spec/model/tt build/fpn > build/fpn.log 2>&1 \
-	  || { cat build/fpn.log; exit 1; }; \
-	cat build/fpn.log; \
-	gnuplot -e "data='build/fpn/fpn_map.dat'; output='doc/figures/fpn_map.png'" model/fpn_map.gp || exit 1; \
-	echo "fpn: $$(( $$(date +%s) - start )) s"
+	tclsh model/$(1).tcl build/$(1)/model/spec/model/tt build/$(1) > build/$(1).log 2>&1 \
+	  || { cat build/$(1).log; exit 1; }; \
+	cat build/$(1).log; \
+	gnuplot -e "$(2)" $(3) || exit 1; \
+	echo "$(1): $$(( $$(date +%s) - start )) s"
+endef
+
+# column fixed-pattern noise of 1024 model columns, before and after the production trim
+fpn: layout gnuplot-nox
+	$(call model_record,fpn,data='build/fpn/fpn_map.dat'; output='doc/figures/fpn_map.png',model/fpn_map.gp)
 
 # signal-to-noise of a model column from 0.1 to 40 fC, read noise and shot noise
 snr: layout gnuplot-nox
-	rm -rf build/snr
-	mkdir -p build
-	@start=$$(date +%s); \
-	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/snr/model > build/snr.model.log 2>&1 \
-	  || { tail -20 build/snr.model.log; exit 1; }; \
-	echo "model bench: $$(( $$(date +%s) - start )) s"; \
-	tclsh model/snr.tcl build/snr/model/spec/model/tt build/snr > build/snr.log 2>&1 \
-	  || { cat build/snr.log; exit 1; }; \
-	cat build/snr.log; \
-	gnuplot -e "reads='build/snr/snr.dat'; curve='build/snr/snr_curve.dat'; output='doc/figures/snr.png'" model/snr.gp || exit 1; \
-	echo "snr: $$(( $$(date +%s) - start )) s"
+	$(call model_record,snr,reads='build/snr/snr.dat'; curve='build/snr/snr_curve.dat'; output='doc/figures/snr.png',model/snr.gp)
 
 gnuplot-nox:
 	@command -v gnuplot >/dev/null || { \
