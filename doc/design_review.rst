@@ -381,6 +381,12 @@ Found while building
        beyond 3 sigmas of noise.
      - procedure tests with the noisy reader (100 of 100 at 1.0 and
        1.5 mV rms); ``make fpn``, none over the limits.
+   * - B12
+     - The datasheet held both pairs valid until 10.6 us, but the next row's
+       PH_RST pre-charges the reset pair (finding 22).
+     - minor
+     - Datasheet: valid until 10.0 us.
+     - None. The benches read the pairs at 9 us.
 
 Drawn blocks
 ------------

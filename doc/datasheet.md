@@ -38,7 +38,7 @@ both outputs stay within VCM +/- 0.40 V over the full scale.
 |---|---|---|---|
 | LINE_S | inout | about VDD/2 | signal column line, about 1 pF with its pixels |
 | LINE_D | inout | about VDD/2 | light-shielded dummy line, matched to LINE_S |
-| SIG_S, SIG_D | out | VSS to VDD | held signal levels, valid from 5.5 us to 10.6 us of the row |
+| SIG_S, SIG_D | out | VSS to VDD | held signal levels, valid from 5.5 us to 10.0 us of the row |
 | RST_S, RST_D | out | VSS to VDD | held reset levels, valid over the same time |
 | PH_RST | in | logic at VDD | reset: outputs to inputs, feedback plates to VPRE, CMFB refresh |
 | PH_AMP | in | logic at VDD | amplify, the non-overlapping complement of PH_RST |
@@ -70,7 +70,8 @@ The row selects are the sensor's. Each must stay closed until 0.4 us after PH_RS
 next row. Opened before PH_SHS falls, the kT/C that its photodiode freezes would enter this
 read as well as the next. Kept into the next reset, it leaves the photodiode at the auto-zeroed
 line level even after an over-range read. The next row's select still rises at 2.5 us, so two
-selects never overlap. Both held pairs are valid together from 5.5 us to 10.6 us.
+selects never overlap. Both held pairs are valid together from 5.5 us until PH_RST rises at the
+start of the next row (10.0 us), when the reset pair is pre-charged again.
 
 ## Operating conditions
 
